@@ -1,0 +1,126 @@
+# ============================================================================
+# kit.py    SG13G2 layers, rule values and tool paths
+# ============================================================================
+
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+
+# ---------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2":      (10, 0),
+    "Metal2.pin":  (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Metal3.pin":  (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Metal4.pin":  (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "Metal5.pin":  (67, 2),
+    "Metal5.text": (67, 25),
+    "EXTBlock":    (111, 0),
+    "RPPD":        (128, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# ---------------------------------------------------------------------------
+# Rule values, um (SG13G2 Layout Rules)
+# ---------------------------------------------------------------------------
+
+GRID = 0.005
+
+RULES = {
+    "Act.a":  0.15,
+    "Act.b":  0.21,
+    "Gat.a":  0.13,
+    "Gat.b":  0.18,
+    "Cnt.a":  0.16,
+    "Cnt.b":  0.18,
+    "Cnt.c":  0.07,
+    "pSD.c1": 0.03,
+    "M1.a":   0.16,
+    "M1.b":   0.18,
+    "M1.e":   0.22,
+    "M1.d":   0.09,
+    "Mx.a":   0.20,
+    "Mx.b":   0.21,
+    "Mx.e":   0.24,
+    "Mx.d":   0.144,
+    "V.a":    0.19,
+    "V.b":    0.22,
+    "V1.c1":  0.05,
+    "Vx.c1":  0.05,
+    "LU.b":   20.0,
+}
+
+# Current density per um of wire width at the sign-off temperature (SG13G2
+# Process Specification, section 2.15).
+CURRENT_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0,
+                     "Metal4": 2.0, "Metal5": 2.0}
+
+# Shortest channel of each device flavour, um
+LMIN = {"lv": 0.13, "hv": 0.45}
+
+# Narrowest finger that the kit's generators contact, um
+WMIN = 0.15
+
+# ---------------------------------------------------------------------------
+# Tool paths
+# ---------------------------------------------------------------------------
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def tech_dir(name=NAME):
+    if name != NAME:
+        raise KitError(f"kit: unknown kit {name!r}, only {NAME} is supported")
+    path = pdk_root() / name / "libs.tech"
+    if not path.is_dir():
+        raise KitError(f"kit: {path} is missing, set PDK_ROOT")
+    return path
+
+
+def magicrc(name=NAME):
+    return tech_dir(name) / "magic" / "ihp-sg13g2.magicrc"
+
+
+def xschemrc(name=NAME):
+    return tech_dir(name) / "xschem" / "xschemrc"
+
+
+def klayout_path(name=NAME):
+    return tech_dir(name) / "klayout"
+
+
+def snap(value):
+    """Round a length in um to the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 4)
