@@ -1,0 +1,246 @@
+=============
+Design review
+=============
+
+1 Review
+========
+
+The plan for pocsteer (pocsteer architecture) and the locked specification
+table were put to independent reviews before any design work. Each review
+looked for one kind of failure across the whole design (ordinary operation,
+limits and mode changes, or budgets), and one more read the same material
+with no set kind. Concrete cases were worked with hand calculation and
+single-device simulations on the kit's models, and only faults shown by a
+failing case were reported. Every finding was fixed in the plan, and no limit
+of the specification was eased.
+
+A second review later read the plan. Its two cases were found by
+reading only, and nothing was simulated for them. Both hold against the plan
+and both concern parts that are not built yet, so each fix is a rule for its
+part, and the case stays on the pending list until that part exists.
+
+A serious finding would have failed the block, a binding row, a check or CI.
+A minor finding would have failed nothing binding. Section numbers in the
+tables refer to the pocsteer architecture. The covering test or run arrives
+with a step of the order of work (pocsteer architecture, section 9), listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Parts
+   * - 1
+     - Package, CI and the prims configuration, with the unit array cs31 and
+       its guard ring, the guard-ring primitive and the switch pair sw1
+   * - 2
+     - Cascode mirror, rppd loads, dac5 logic cells
+   * - 3
+     - dac5 schematic, static and counter benches, measurement library
+   * - 4
+     - dac5 layout, signed off on the extracted netlist, with its faults
+   * - 5
+     - Powerup and sine benches, crossing study, long Monte Carlo
+   * - 6
+     - Symbol, LEF, Verilog-A model, datasheet
+   * - 7
+     - LDO schematic and benches
+
+2 Findings
+==========
+
+The findings of the first review are listed below, serious ones first. A row
+marked not built yet has no covering test or run until its step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - R1
+     - At power-up with VDDH and IBIAS present and VDDL at 0 V, the replica
+       switch gated by VDDL is off, so IBIAS charges the reference node and
+       VBN to 7.7 V to 21 V and overstresses every unit gate, unseen by the
+       stress figure.
+     - serious
+     - The replica gate is driven from a 1.2 V level made from IBIAS in the
+       VDDH domain, the stress figures read all terminals of all devices of
+       their kind from the simulated netlist, and hv_stress and
+       hv_stress_powerup (3.6 V) are binding rows (2.5, 5.3).
+     - Powerup bench rows lv_stress_powerup and hv_stress_powerup at all
+       corners, and the stress measurement test in which a missing device
+       kind fails
+     - Not built yet, steps 5 and 3
+   * - R2
+     - On the 1 LSB carry the settling interval began where the output left
+       the old code's 0.5 LSB band, which is also where it enters the new
+       one, so settle_ps read 0 ps and a step 277 ps late with tau = 400 ps
+       passed.
+     - serious
+     - The interval begins at the output's first 0.1 LSB move after the
+       sampling CLK edge, and the stretch row latency (clk_to_settle_ps)
+       holds the stricter reading (2.8).
+     - settle_ps measurement tests with first-order steps of S = 1 and
+       S = 10, and a 1 LSB step with tau = 430 ps that must fail
+     - Not built yet, step 3
+   * - R3
+     - A centroid rule that spreads each group over both halves of all rows
+       and columns cannot place the one-unit group, nor an eight-unit group
+       on a 4 x 8 core, so the generator would refuse cs31 and dac5.
+     - serious
+     - Groups of two or more are placed in point-symmetric pairs, the
+       one-unit group pairs with the spare dummy nearest the centre, and only
+       an even group that cannot be paired is refused (3.1).
+     - Placement tests of the groupings (16, 8, 4, 2, 1) and
+       (8, 8, 8, 4, 2, 1), which must build, and the cs31 sign-off in the
+       prims configuration
+     - 1
+   * - R4
+     - The msb_seven_units patch regrouped the 31 units as
+       (7, 8, 8, 4, 2, 1), which adds up to 30, so the generator refuses it
+       and the fault stops at the build.
+     - serious
+     - The patch builds a 30-unit array with that grouping through the
+       validated calls, so DNL(8) is -1 LSB, full scale is 3.10 mA and only
+       the DNL rows fail (5.5).
+     - dac5 fault msb_seven_units in sign-off
+     - Not built yet, step 4
+   * - R5
+     - The Verilog-A model drove each output with code x LSB, so both legs
+       carried the same current or OUTP fell with the code, and codes missed
+       the transistor view by up to 15.5 LSB.
+     - serious
+     - OUTP sinks (31 - code) x LSB and OUTN sinks code x LSB from VTT
+       through their loads, so OUTP rises with the code as in the transistor
+       view (2.2, 6).
+     - Code-by-code comparison of the model with the extracted view, and a
+       test with the model's sense reversed that must fail
+     - Not built yet, step 6
+   * - R6
+     - A 24 um x 1 um unit spreads by about 1.0 % over 200 seeds and by
+       0.88 % to 1.19 % over blocks of 40, so unit_mismatch (at most 1 %)
+       passes or fails with the seeds.
+     - serious
+     - The unit is 48 um x 2 um, about 0.5 %, at the same W/L and headroom,
+       and the unit bench biases it from an ideal gate voltage (2.7).
+     - prims sign-off row unit_mismatch, 40 samples, with the
+       48 um x 2 um unit
+     - 1 (no 200-seed unit run yet)
+   * - R7
+     - The headroom table left out body effect. At mos_ss an idle switch
+       drain reaches 1.57 V with VCAS = 2.0 V, and a diode-stack VCAS spreads
+       from 1.77 V to 2.23 V, so lv_stress or the on switch's headroom fails.
+     - serious
+     - Headroom is derived with body effect, VCAS comes from a replica of the
+       output branch, and a 5 uA keep-alive current on each cascode source
+       holds the idle drain near VCAS - 0.75 V (2.5, 2.6).
+     - Counter bench row lv_stress at all corners, and the crossing study
+     - Not built yet, steps 3 and 5
+   * - R8
+     - The planned CI took over 100 minutes against 60, because the powerup
+       bench ran over 2,000 clock cycles through a 1 us ramp and the fault
+       line left out five rebuilds with their DRC and LVS.
+     - serious
+     - Clock and data are held while VDDL is 0, the ramps take 100 ns with 32
+       cycles after them, the fault line is 10 minutes, and the dac5 lines
+       are measured again on the first extracted netlist (5.8).
+     - CI run time, printed by CI from the first landing
+     - 1 (the dac5 lines are estimates until step 4)
+   * - R9
+     - The LDO amplifier drove the pass gate directly, with poles near
+       0.27 MHz and between 1 MHz and 8 MHz and 3 to 23 degrees of phase
+       margin, too slow for the 1 ns load step within 60 mV of droop.
+     - serious
+     - A low-impedance stage drives the pass gate so that the output pole is
+       dominant, the compensation is named, the decoupling is sized from the
+       droop budget, and the loadstep bench drives the rows' loads (7).
+     - LDO stretch rows (vout, load_step, quiescent and the others), printed
+       in CI
+     - Not built yet, step 7
+   * - M1
+     - glitch_pvs placed the ideal step at the CLK edge, so a clean step
+       100 ps late read 1.03 pV s against the 1.0 pV s limit.
+     - minor
+     - The ideal step is placed at the output's 50 % crossing (5.3).
+     - glitch_pvs measurement test with a triangle of known area on a
+       delayed step
+     - Not built yet, step 3
+   * - M2
+     - ifs_ma defined as the largest deviation from 3.2 mA fails the 2.88 mA
+       minimum when printed as it stands.
+     - minor
+     - ifs_ma is the VTT current at the code farthest from 3.2 mA, and
+       ifs_ma and clk_to_out_ps each gain a second source (5.3, 5.4).
+     - ifs_ma against the deck's meas avg of the VTT current, and the
+       clk_to_out_ps test with a delayed synthetic step
+     - Not built yet, step 3
+   * - M3
+     - ``signoff sim`` empties build/signoff/NAME, so a design look or a long
+       Monte Carlo would wipe the sign-off report that the datasheet reads.
+     - minor
+     - ``make signoff CORNER=...`` writes to build/look/ and ``make mc`` to
+       build/mc/ (8).
+     - A design look and a ``make mc`` run that must leave the sign-off
+       report in place
+     - Not built yet, steps 3 and 5
+   * - M4
+     - While dac5 has no layout its rows are items named ROW/schematic, which
+       a pending row dac5:spec:ROW does not cover.
+     - minor
+     - A pending row for such an item is written dac5:spec:ROW/schematic,
+       which the lock allows (5.6).
+     - The pending list printed by CI once dac5 is signed off on its
+       schematic
+     - Not built yet, step 3
+
+3 Cases from the second review
+==============================
+
+The two cases of the second review are listed below. Both are serious. The
+first breaks lv_stress or full scale, and the second lets a binding row pass
+on a bench that misses the overstress. Each rule is applied when its part is
+built (the dac5 bias in steps 3 and 4, the powerup bench in step 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - S1
+     - Second review, case 1 (2.5, 2.6). A mirrored feed into the VCAS
+       replica leaves VCAS set by the mismatch of two current sources, so a
+       feed 1 % above the unit's 103 uA (1 uA into about 5 uS) lifts VCAS by
+       0.2 V and the idle switch drain from 1.50 V to about 1.65 V, a 2 %
+       excess exceeds the limit, and a shortfall starves the units.
+     - serious
+     - The source of the diode-connected cascode is set to a buffered copy
+       of the replica common-source voltage plus a defined drop of about
+       0.2 V, with one current source setting its current, and the stress
+       and full-scale rows run over mismatch as well as corners.
+     - Rows lv_stress and full_scale over the mismatch samples, held open by
+       the pending rows dac5:spec:lv_stress and dac5:spec:full_scale
+     - Not built yet, steps 3 and 4
+   * - S2
+     - Second review, case 2 (5.2, 2.5). VDDL ramps straight after the
+       100 ns VDDH and IBIAS ramp, when IBIAS has put about 10 pC into some
+       13 pF of unit gates and VBN is still below about 1 V, so a replica
+       gated by VDDL turns on before the node reaches 1.65 V and both stress
+       rows pass, while in use a 10 us LDO ramp lets the node charge fully.
+     - serious
+     - After the VDDH ramp the bench holds VDDL at 0 until IBIAS, VBN, VCAS
+       and the switch drains have settled, fails if they have not, and only
+       then ramps VDDL.
+     - Powerup bench rows lv_stress_powerup and hv_stress_powerup, held
+       open by the pending row pocsteer:bench:dac5_powerup
+     - Not built yet, step 5
