@@ -1,0 +1,190 @@
+# ============================================================================
+# enclosure.py    guard-ring enclosure check on a GDS
+# ============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from pocsteer import kit
+
+KINDS = ("ptap", "ntap")
+
+
+class EnclosureError(RuntimeError):
+    pass
+
+
+@dataclass
+class EnclosureResult:
+    cell: str
+    ok: bool
+    problems: list = field(default_factory=list)
+    min_space_um: float | None = None
+
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+def _region(layout, cell, name):
+    layer, datatype = kit.LAYERS[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def _holes(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+
+
+def _loops(region, device):
+    """Polygons of region whose holes hold device Activ, and those holes."""
+    loops, holes = db.Region(), db.Region()
+    for polygon in region.each_merged():
+        if polygon.holes() == 0:
+            continue
+        inside = _holes(polygon)
+        if not (inside & device).is_empty():
+            loops.insert(polygon)
+            holes += inside
+    return loops, holes.merged()
+
+
+def _min_space(device, ring, limit):
+    # Start at the rule and widen, so a large array yields few edge pairs.
+    threshold = max(limit, 1)
+    span = device.bbox() + ring.bbox()
+    while True:
+        pairs = device.separation_check(ring, threshold)
+        if not pairs.is_empty():
+            return min(pair.distance() for pair in pairs.each())
+        if threshold > 2 * max(span.width(), span.height(), 1):
+            return None
+        threshold *= 2
+
+
+def _check_cell(layout, name, kind, spacing):
+    result = EnclosureResult(name, False)
+    cell = layout.cell(name)
+    if cell is None:
+        result.problems.append(f"cell {name} is not in the GDS")
+        return result
+
+    activ = _region(layout, cell, "Activ")
+    gate = _region(layout, cell, "GatPoly")
+    psd = _region(layout, cell, "pSD")
+    nwell = _region(layout, cell, "NWell")
+    device = activ.interacting(gate)
+    if device.is_empty():
+        result.problems.append("no device Activ to ring")
+        return result
+
+    # Taps of the required kind
+    taps = activ.not_interacting(gate)
+    taps = (taps & psd) - nwell if kind == "ptap" else (taps & nwell) - psd
+    ring, holes = _loops(taps, device)
+    if ring.is_empty() or not (device - holes).is_empty():
+        result.problems.append(f"no closed {kind} ring around the device Activ")
+        return result
+
+    # Contacts and Metal1 on the ring
+    if (_region(layout, cell, "Cont") & ring).is_empty():
+        result.problems.append(f"{kind} ring carries no Cont")
+    metal = _region(layout, cell, "Metal1") & ring
+    _, metal_holes = _loops(metal, device)
+    if metal_holes.is_empty() or not (device - metal_holes).is_empty():
+        result.problems.append(f"Metal1 on the {kind} ring is not closed")
+
+    # Spacing
+    limit = round(spacing / layout.dbu)
+    space = _min_space(device, ring, limit)
+    if space is None:
+        result.problems.append("no space found between device Activ and ring")
+    else:
+        result.min_space_um = space * layout.dbu
+        if space < limit:
+            result.problems.append(
+                f"device Activ is {result.min_space_um:.3f} um from the "
+                f"{kind} ring, below {spacing:.3f} um")
+
+    result.ok = not result.problems
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Check
+# ---------------------------------------------------------------------------
+
+def check(gds_path, cells, kind="ptap", spacing=None):
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}, use one of {KINDS}")
+    spacing = kit.RULES["Act.b"] if spacing is None else float(spacing)
+    if not spacing > 0:
+        raise ValueError(f"spacing must be positive, got {spacing}")
+    cells = list(cells)
+    if not cells:
+        raise EnclosureError("no cells given to check")
+
+    path = Path(gds_path)
+    if not path.is_file():
+        raise EnclosureError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise EnclosureError(f"cannot read {path}: {error}") from error
+
+    return [_check_cell(layout, name, kind, spacing) for name in cells]
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+class _UsageError(Exception):
+    pass
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise _UsageError(message)
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 -m pocsteer.checks.enclosure",
+                     description="Check that cells are enclosed by a guard ring.")
+    parser.add_argument("gds")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--kind", choices=KINDS, default="ptap")
+    parser.add_argument("--spacing", type=float, default=None, metavar="UM")
+    try:
+        args = parser.parse_args(argv)
+        results = check(args.gds, args.cells, args.kind, args.spacing)
+    except (_UsageError, ValueError) as error:
+        print(f"enclosure: FAIL {error}")
+        return 2
+    except EnclosureError as error:
+        print(f"enclosure: FAIL {error}")
+        return 1
+    except Exception as error:
+        print(f"enclosure: FAIL check stopped: {error!r}")
+        return 1
+
+    for result in results:
+        if result.ok:
+            print(f"enclosure: {result.cell} ring {args.kind} closed, "
+                  f"space {result.min_space_um:.3f} um, PASS")
+        else:
+            print(f"enclosure: {result.cell} FAIL {'; '.join(result.problems)}")
+    passed = all(result.ok for result in results)
+    print(f"enclosure: {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,265 @@
+# ============================================================================
+# test_enclosure.py    guard-ring enclosure check on synthetic layouts
+# ============================================================================
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pocsteer import kit
+from pocsteer.checks import enclosure
+
+CASES = Path(__file__).parent / "cases"
+WIDTH = 0.5
+
+
+# ---------------------------------------------------------------------------
+# Layout builders, um
+# ---------------------------------------------------------------------------
+
+def _box(layout, left, bottom, right, top):
+    return db.Region(db.DBox(left, bottom, right, top).to_itype(layout.dbu))
+
+
+def _frame(layout, inner, width, grow=0.0):
+    left, bottom, right, top = inner
+    outer = _box(layout, left - width - grow, bottom - width - grow,
+                 right + width + grow, top + width + grow)
+    return outer - _box(layout, left + grow, bottom + grow, right - grow, top - grow)
+
+
+def _put(layout, cell, name, region):
+    cell.shapes(layout.layer(*kit.LAYERS[name])).insert(region)
+
+
+def _device(layout, cell, bottom, implant):
+    _put(layout, cell, "Activ", _box(layout, 0, bottom, 2, bottom + 1))
+    _put(layout, cell, "GatPoly", _box(layout, 0.9, bottom - 0.15, 1.1, bottom + 1.15))
+    _put(layout, cell, implant, _box(layout, -0.03, bottom - 0.03, 2.03, bottom + 1.03))
+
+
+def make_cell(layout, name, ring=True, space=(1.0, 1.0, 1.0, 1.0), kind="ptap",
+              activ_gap=False, metal_gap=False, contacts=True, rows=1,
+              loose_row=False):
+    """Devices at x 0..2 um, stacked 2 um apart, with an optional ring."""
+    cell = layout.create_cell(name)
+    implant = "nSD" if kind == "ptap" else "pSD"
+    for row in range(rows):
+        _device(layout, cell, 2.0 * row, implant)
+    height = 2.0 * (rows - 1) + 1.0
+    inner = (-space[0], -space[1], 2 + space[2], height + space[3])
+
+    # Tap rows between devices, joined to the ring or free
+    for row in range(rows - 1):
+        left, right = (0, 2) if loose_row else (inner[0], inner[2])
+        tap = _box(layout, left, 2.0 * row + 1.3, right, 2.0 * row + 1.7)
+        _put(layout, cell, "Activ", tap)
+        _put(layout, cell, "pSD", tap.sized(30))
+        contact = _box(layout, 0.5, 2.0 * row + 1.42, 0.66, 2.0 * row + 1.58)
+        _put(layout, cell, "Cont", contact)
+
+    if ring:
+        activ = _frame(layout, inner, WIDTH)
+        metal = _frame(layout, inner, WIDTH)
+        gap = _box(layout, inner[2] - 0.1, 0.2, inner[2] + WIDTH + 0.1, 0.5)
+        if activ_gap:
+            activ -= gap
+        if metal_gap:
+            metal -= gap
+        _put(layout, cell, "Activ", activ)
+        _put(layout, cell, "Metal1", metal)
+        implant = "pSD" if kind == "ptap" else "nSD"
+        _put(layout, cell, implant, _frame(layout, inner, WIDTH, 0.03))
+        for x in (0.5, 1.5) if contacts else ():
+            contact = _box(layout, x, inner[1] - 0.33, x + 0.16, inner[1] - 0.17)
+            _put(layout, cell, "Cont", contact)
+    if kind == "ntap":
+        well = _box(layout, inner[0] - 1, inner[1] - 1, inner[2] + 1, inner[3] + 1)
+        _put(layout, cell, "NWell", well)
+    return cell
+
+
+def write(tmp_path, **cells):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, options in cells.items():
+        make_cell(layout, name, **options)
+    path = tmp_path / "ring.gds"
+    layout.write(str(path))
+    return path
+
+
+def one(tmp_path, kind="ptap", spacing=None, **options):
+    path = write(tmp_path, top=options)
+    [result] = enclosure.check(path, ["top"], kind=kind, spacing=spacing)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Ring shapes
+# ---------------------------------------------------------------------------
+
+def test_good_ring_passes(tmp_path):
+    result = one(tmp_path)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(1.0)
+
+
+def test_ring_removed_fails(tmp_path):
+    result = one(tmp_path, ring=False)
+    assert not result.ok
+    assert "no closed ptap ring" in result.problems[0]
+
+
+def test_gap_in_ring_activ_fails(tmp_path):
+    assert not one(tmp_path, activ_gap=True).ok
+
+
+def test_gap_in_ring_metal_only_fails(tmp_path):
+    result = one(tmp_path, metal_gap=True)
+    assert not result.ok
+    assert any("Metal1" in problem for problem in result.problems)
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    result = one(tmp_path, contacts=False)
+    assert not result.ok
+    assert any("Cont" in problem for problem in result.problems)
+
+
+def test_device_outside_ring_fails(tmp_path):
+    layout = db.Layout()
+    cell = make_cell(layout, "top")
+    _device(layout, cell, 6.0, "nSD")
+    path = tmp_path / "outside.gds"
+    layout.write(str(path))
+    [result] = enclosure.check(path, ["top"])
+    assert not result.ok
+
+
+def test_wrong_kind_fails(tmp_path):
+    path = write(tmp_path, top={"kind": "ntap"})
+    [as_ptap] = enclosure.check(path, ["top"], kind="ptap")
+    [as_ntap] = enclosure.check(path, ["top"], kind="ntap")
+    assert not as_ptap.ok
+    assert as_ntap.ok, as_ntap.problems
+
+
+def test_inner_tap_row_without_ring_fails(tmp_path):
+    assert not one(tmp_path, ring=False, rows=2).ok
+    assert not one(tmp_path, ring=False, rows=2, loose_row=True).ok
+
+
+def test_inner_tap_rows_joined_to_ring_pass(tmp_path):
+    result = one(tmp_path, rows=3)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(0.3)
+
+
+def test_loose_inner_tap_rows_inside_ring_pass(tmp_path):
+    assert one(tmp_path, rows=2, loose_row=True).ok
+
+
+def test_cell_without_devices_fails(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    _put(layout, cell, "Activ", _frame(layout, (0, 0, 3, 3), WIDTH))
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    [result] = enclosure.check(path, ["top"])
+    assert not result.ok
+
+
+# ---------------------------------------------------------------------------
+# Spacing
+# ---------------------------------------------------------------------------
+
+def test_spacing_just_below_rule_fails(tmp_path):
+    result = one(tmp_path, space=(1.0, 1.0, 0.20, 1.0))
+    assert not result.ok
+    assert result.min_space_um == pytest.approx(0.20)
+
+
+def test_spacing_at_rule_passes(tmp_path):
+    result = one(tmp_path, space=(1.0, 1.0, 0.21, 1.0))
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(kit.RULES["Act.b"])
+
+
+@pytest.mark.parametrize("space", [(0.5, 1.0, 0.3, 1.0), (0.3, 1.0, 0.5, 1.0),
+                                   (1.0, 0.3, 1.0, 0.5), (1.0, 0.5, 1.0, 0.3)])
+def test_least_space_is_reported(tmp_path, space):
+    assert one(tmp_path, space=space).min_space_um == pytest.approx(0.3)
+
+
+def test_spacing_argument(tmp_path):
+    assert not one(tmp_path, spacing=1.01).ok
+    assert one(tmp_path, spacing=1.0).ok
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(enclosure.EnclosureError):
+        enclosure.check(tmp_path / "absent.gds", ["top"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(enclosure.EnclosureError):
+        enclosure.check(CASES / "garbled.gds", ["top"])
+
+
+def test_unknown_cell_fails(tmp_path):
+    path = write(tmp_path, top={})
+    [result] = enclosure.check(path, ["nocell"])
+    assert not result.ok
+
+
+def test_empty_cell_list_fails(tmp_path):
+    with pytest.raises(enclosure.EnclosureError):
+        enclosure.check(write(tmp_path, top={}), [])
+
+
+def test_unknown_kind_fails(tmp_path):
+    with pytest.raises(ValueError):
+        enclosure.check(write(tmp_path, top={}), ["top"], kind="nokind")
+
+
+@pytest.mark.parametrize("order", [["ringed", "bare"], ["bare", "ringed"]])
+def test_cell_order_does_not_matter(tmp_path, order):
+    path = write(tmp_path, ringed={}, bare={"ring": False})
+    results = {result.cell: result for result in enclosure.check(path, order)}
+    assert results["ringed"].ok
+    assert not results["bare"].ok
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_cli_exit_codes(tmp_path, capsys):
+    path = str(write(tmp_path, ringed={}, bare={"ring": False}))
+
+    assert enclosure.main([path, "ringed"]) == 0
+    out = capsys.readouterr().out
+    assert "ringed ring ptap closed, space 1.000 um, PASS" in out
+    assert out.splitlines()[-1] == "enclosure: PASS"
+
+    for argv in ([path, "bare", "ringed"], [path, "ringed", "bare"]):
+        assert enclosure.main(argv) == 1
+        out = capsys.readouterr().out
+        assert "enclosure: bare FAIL no closed ptap ring" in out
+        assert out.splitlines()[-1] == "enclosure: FAIL"
+
+    failing = ([str(tmp_path / "absent.gds"), "ringed"],
+               [str(CASES / "garbled.gds"), "ringed"],
+               [path, "nocell"],
+               [path, "ringed", "--kind", "nokind"],
+               [path, "ringed", "--spacing", "0"],
+               [path])
+    for argv in failing:
+        assert enclosure.main(argv) != 0
+        assert "FAIL" in capsys.readouterr().out
