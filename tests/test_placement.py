@@ -1,0 +1,160 @@
+# ============================================================================
+# test_placement.py    unit array site assignment
+# ============================================================================
+
+import pytest
+
+from pocsteer.placement import (PATTERNS, PlacementError, centroid, check_centroids, core_shape,
+                                default_groups, place, row)
+
+BINARY = [16, 8, 4, 2, 1]
+SEGMENTED = [8, 8, 8, 4, 2, 1]
+
+
+def sites_of(grid, index):
+    return [(r, c) for r, line in enumerate(grid) for c, entry in enumerate(line) if entry == index]
+
+
+# ---------------------------------------------------------------------------
+# Core shape and default groups
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("units, shape", [(1, (2, 2)), (7, (2, 4)), (31, (4, 8)), (127, (8, 16))])
+def test_core_shape(units, shape):
+    assert core_shape(units) == shape
+
+
+@pytest.mark.parametrize("units", [0, -1, 2.0, "31"])
+def test_core_shape_refuses_bad_count(units):
+    with pytest.raises(PlacementError, match="units must be an integer >= 1"):
+        core_shape(units)
+
+
+@pytest.mark.parametrize("units, groups", [(31, BINARY), (7, [4, 2, 1]), (5, [1] * 5), (1, [1])])
+def test_default_groups(units, groups):
+    assert default_groups(units) == groups
+
+
+# ---------------------------------------------------------------------------
+# Centroid pattern
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("groups", [BINARY, SEGMENTED])
+def test_centroid_builds_both_groupings(groups):
+    rows, cols, grid = place(31, groups)
+    assert (rows, cols) == (4, 8)
+    check_centroids(grid, groups)
+    assert sum(entry is None for line in grid for entry in line) == 1
+
+    for index, size in enumerate(groups):
+        sites = sites_of(grid, index)
+        assert len(sites) == size
+        if size == 1:
+            (r, c), = sites
+            assert (2 * r - rows + 1) ** 2 + (2 * c - cols + 1) ** 2 <= 4
+            assert grid[rows - 1 - r][cols - 1 - c] is None
+            continue
+        assert 2 * sum(r for r, _ in sites) == size * (rows - 1)
+        assert 2 * sum(c for _, c in sites) == size * (cols - 1)
+        assert 2 * sum(r < rows // 2 for r, _ in sites) == size
+        assert 2 * sum(c < cols // 2 for _, c in sites) == size
+
+
+def test_centroid_is_deterministic():
+    assert place(31, SEGMENTED) == place(31, SEGMENTED)
+
+
+def test_centroid_spreads_segments_over_rows():
+    _, _, grid = place(31, SEGMENTED)
+    for index in range(3):
+        sites = sites_of(grid, index)
+        assert {r for r, _ in sites} == {0, 1, 2, 3}
+        assert len({c for _, c in sites}) >= 6
+
+
+def test_centroid_spreads_largest_group():
+    rows, cols, grid = place(127)
+    sites = sites_of(grid, 0)
+    assert {r for r, _ in sites} == set(range(rows))
+    assert {c for _, c in sites} == set(range(cols))
+
+
+def test_centroid_refuses_even_group_left_short():
+    # three odd leftovers take three pairs, so 13 pairs remain for 14
+    with pytest.raises(PlacementError, match=r"group 3 \(4 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        place(31, [9, 9, 9, 4])
+
+
+def test_centroid_refuses_leftover_without_spare_pair():
+    with pytest.raises(PlacementError, match=r"group 2 \(1 unit\) has no spare pair"):
+        place(4, [1, 1, 1, 1])
+
+
+def test_centroid_refuses_odd_core():
+    with pytest.raises(PlacementError, match="even number of rows and columns"):
+        centroid(3, 4, [2])
+
+
+def test_large_array_builds():
+    rows, cols, grid = place(127)
+    assert (rows, cols) == (8, 16)
+    check_centroids(grid, default_groups(127))
+
+
+# ---------------------------------------------------------------------------
+# Centroid check
+# ---------------------------------------------------------------------------
+
+def fabricated(single_site):
+    grid = [[0] * 4] + [[None] * 4 for _ in range(4)] + [[0] * 4]
+    grid[single_site[0]][single_site[1]] = 1
+    return grid
+
+
+def test_check_accepts_single_unit_nearest_centre():
+    check_centroids(fabricated((2, 1)), [8, 1])
+
+
+def test_check_refuses_single_unit_one_and_a_half_pitches_off():
+    with pytest.raises(PlacementError, match=r"group 1 \(1 unit\) has its centroid more than one site pitch"):
+        check_centroids(fabricated((1, 1)), [8, 1])
+
+
+@pytest.mark.parametrize("grid", [[[0, 0], [None, None]], [[None, None], [0, 0]], [[0, None], [0, None]], [[None, 0], [None, 0]]])
+def test_check_refuses_unbalanced_pair(grid):
+    with pytest.raises(PlacementError, match="not balanced"):
+        check_centroids(grid, [2])
+
+
+@pytest.mark.parametrize("grid, message", [
+    ([[0, 1], [None, 0]], "holds 0 sites"),
+    ([[0, 7], [None, 0]], "no group index"),
+    ([[0, None, 0], [None, None, None]], "rectangle"),
+    ([[0, None], [None]], "rectangle"),
+    ([], "rectangle"),
+])
+def test_check_refuses_garbled_grid(grid, message):
+    with pytest.raises(PlacementError, match=message):
+        check_centroids(grid, [2, 1] if message == "no group index" else [2, 1, 1])
+
+
+# ---------------------------------------------------------------------------
+# Row pattern and validation
+# ---------------------------------------------------------------------------
+
+def test_row_places_groups_in_order():
+    rows, cols, grid = place(7, pattern="row")
+    assert grid == [[0, 0, 0, 0], [1, 1, 2, None]]
+    assert PATTERNS["row"] is row
+
+
+@pytest.mark.parametrize("units, groups, pattern, message", [
+    (31, [16, 8, 4, 2, 2], "centroid", r"groups must add up to units \(31\), got 32"),
+    (31, [16, 8, 4, 2], "centroid", r"groups must add up to units \(31\), got 30"),
+    (31, [16, 8, 4, 2, 1, 0], "centroid", r"groups\[5\] must be an integer >= 1, got 0"),
+    (31, None, "spiral", "pattern must be one of centroid, row, got 'spiral'"),
+    (0, None, "centroid", "units must be an integer >= 1, got 0"),
+])
+def test_place_refuses_bad_parameters(units, groups, pattern, message):
+    with pytest.raises(PlacementError, match=message):
+        place(units, groups, pattern)
