@@ -1,0 +1,114 @@
+# ============================================================================
+# draw.py    klayout.db shapes, via arrays and pin labels
+# ============================================================================
+
+import math
+
+import klayout.db as db
+
+from . import kit
+
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_ENCLOSURE = 0.05
+
+
+ARRAY_SPACE = {"Cont": 0.20, "Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+
+
+def _fit(width, height, enclosure, size, space):
+    pitch = size + space
+    columns = int(math.floor((width - 2 * enclosure - size) / pitch + 1e-9)) + 1
+    rows = int(math.floor((height - 2 * enclosure - size) / pitch + 1e-9)) + 1
+    return columns, rows
+
+
+class Canvas:
+    """Draws into one cell in um, on the kit's named layers."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.wires = []
+
+    def layer(self, name):
+        return self.layout.layer(*kit.LAYERS[name])
+
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        shape = db.Box(self.dbu(x1), self.dbu(y1), self.dbu(x2), self.dbu(y2))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
+
+    def wire(self, name, x1, y1, x2, y2, net, current_ma):
+        """A current-carrying rectangle, recorded for the current-density rule."""
+        self.box(name, x1, y1, x2, y2)
+        width = min(abs(x2 - x1), abs(y2 - y1))
+        self.wires.append((net, name, round(width, 4), current_ma))
+
+    # -----------------------------------------------------------------------
+    # Vias
+    # -----------------------------------------------------------------------
+
+    def vias(self, via, x1, y1, x2, y2, enclosure=VIA_ENCLOSURE, size=VIA_SIZE, space=VIA_SPACE):
+        """Fill a rectangle with a centred via array; returns the count."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns, rows = _fit(x2 - x1, y2 - y1, enclosure, size, space)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"{via}: {x2 - x1:.3f} x {y2 - y1:.3f} um holds no via")
+
+        # Large arrays need the wider array space (V1.b1, Vn.b1, Cnt.b1) in
+        # one direction, so the rows are spread and the columns kept tight.
+        limit = 4 if via == "Cont" else 3
+        if columns > limit and rows > limit:
+            wide = ARRAY_SPACE[via]
+            rows = _fit(x2 - x1, y2 - y1, enclosure, size, wide)[1]
+            pitch_y = size + wide
+        else:
+            pitch_y = size + space
+        pitch = size + space
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * (pitch_y - size)
+        start_x = kit.snap(x1 + (x2 - x1 - span_x) / 2)
+        start_y = kit.snap(y1 + (y2 - y1 - span_y) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                left = start_x + column * pitch
+                bottom = start_y + row * pitch_y
+                self.box(via, left, bottom, left + size, bottom + size)
+        return columns * rows
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal on every level from bottom to top with vias between."""
+        low = kit.METALS.index(bottom)
+        high = kit.METALS.index(top)
+        for index in range(low, high + 1):
+            self.box(kit.METALS[index], x1, y1, x2, y2)
+        for index in range(low, high):
+            self.vias(kit.VIAS[kit.METALS[index]], x1, y1, x2, y2)
+
+    def contacts(self, x1, y1, x2, y2):
+        """Cont array on Activ or GatPoly with the kit's enclosure."""
+        return self.vias("Cont", x1, y1, x2, y2, enclosure=kit.RULES["Cnt.c"],
+                         size=kit.RULES["Cnt.a"], space=kit.RULES["Cnt.b"] + 0.02)
+
+    # -----------------------------------------------------------------------
+    # Pins
+    # -----------------------------------------------------------------------
+
+    def pin(self, metal, name, x1, y1, x2, y2):
+        """A port: pin shape and label on the metal, in this cell."""
+        self.box(f"{metal}.pin", x1, y1, x2, y2)
+        text = db.Text(name, db.Trans(self.dbu((x1 + x2) / 2), self.dbu((y1 + y2) / 2)))
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(text)
+
+
+def width_for(current_ma, metal, least):
+    """Narrowest legal width for a current, rounded up to 0.1 um."""
+    need = current_ma / kit.CURRENT_MA_PER_UM[metal]
+    return max(least, math.ceil(need * 10 - 1e-9) / 10)

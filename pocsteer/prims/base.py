@@ -1,0 +1,75 @@
+# ============================================================================
+# base.py    shared primitive behaviour: checks and view writing
+# ============================================================================
+
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+
+
+class ParameterError(ValueError):
+    """Bad input: names the parameter and the allowed range."""
+
+
+def check_positive(name, value, least):
+    if not isinstance(value, int) or value < least:
+        raise ParameterError(f"{name}: {value} is below {least}, it must be a whole number of {least} or more")
+
+
+def check_length(name, value, flavour):
+    least = kit.LMIN[flavour]
+    if value < least - 1e-9:
+        raise ParameterError(f"{name}: {value} um is below the {flavour} minimum of {least} um")
+
+
+class Primitive:
+    """A generator: parameters in, GDS, schematic, symbol and netlist out."""
+
+    def draw(self, layout):
+        raise NotImplementedError
+
+    def schematic(self, sheet):
+        raise NotImplementedError
+
+    def layout(self):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = self.draw(layout)
+        return layout, top
+
+    def write(self, folder):
+        """Write every view into folder through a temporary folder."""
+        from ..schematic import Schematic, netlist
+
+        folder = Path(folder)
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+        try:
+            layout, top = self.layout()
+            options = db.SaveLayoutOptions()
+            options.add_cell(top.cell_index())
+            layout.write(str(work / f"{self.name}.gds"), options)
+
+            sheet = Schematic(self.name)
+            self.schematic(sheet)
+            paths = sheet.write(work)
+            netlist(paths["sch"], work / f"{self.name}.spice")
+
+            if folder.exists():
+                for item in work.iterdir():
+                    target = folder / item.name
+                    if target.is_dir():
+                        shutil.rmtree(target)
+                    os.replace(item, target)
+                shutil.rmtree(work)
+            else:
+                os.replace(work, folder)
+        except BaseException:
+            shutil.rmtree(work, ignore_errors=True)
+            raise
+        return folder
