@@ -1,0 +1,212 @@
+# ============================================================================
+# test_schematic.py    xschem writer and netlister tests
+# ============================================================================
+
+import pytest
+
+from pocsteer.schematic import Schematic, SchematicError, check_netlist, netlist, trim_netlist
+
+
+@pytest.fixture
+def home(tmp_path, monkeypatch):
+    folder = tmp_path / "home"
+    folder.mkdir()
+    monkeypatch.setenv("HOME", str(folder))
+    return folder
+
+
+def subckt(path):
+    lines = path.read_text().splitlines()
+    block = lines[[line.startswith(".subckt ") for line in lines].index(True):]
+    assert block[-1] == ".ends"
+    devices = {line.split()[0]: line.split() for line in block[1:-1] if not line.startswith("*")}
+    outside = [line for line in lines if line not in block and not line.startswith("*")]
+    return block[0].split(), devices, outside
+
+
+def diffpair():
+    cell = Schematic("diffpair")
+    for name, direction in [("INP", "in"), ("INN", "in"), ("OUTP", "out"),
+                            ("OUTN", "out"), ("TAIL", "inout"), ("VSS", "inout")]:
+        cell.port(name, direction)
+    cell.mos("M1", "sg13_lv_nmos", "OUTN", "INP", "TAIL", "VSS", 2e-6, 0.13e-6, ng=2)
+    cell.mos("M2", "sg13_lv_nmos", "OUTP", "INN", "TAIL", "VSS", 1.5e-6, 0.26e-6, ng=3)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+
+def test_diffpair_netlist(tmp_path, home):
+    paths = diffpair().write(tmp_path / "cell")
+    assert paths["sym"].read_text().count("B 5 ") == 6
+    out = netlist(paths["sch"], tmp_path / "net" / "diffpair.spice")
+
+    header, devices, outside = subckt(out)
+    assert header == [".subckt", "diffpair", "INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"]
+    assert devices == {
+        "XM1": ["XM1", "OUTN", "INP", "TAIL", "VSS", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=2", "m=1"],
+        "XM2": ["XM2", "OUTP", "INN", "TAIL", "VSS", "sg13_lv_nmos", "w=1.5u", "l=0.26u", "ng=3", "m=1"],
+    }
+    assert outside == []
+    assert (home / ".xschem").is_dir()
+
+
+def test_port_order_follows_calls(tmp_path, home):
+    cell = Schematic("order")
+    for name in ["VSS", "OUT", "IN"]:
+        cell.port(name)
+    cell.mos("M1", "sg13_hv_pmos", "OUT", "IN", "VSS", "VSS", 0.3e-6, 0.45e-6)
+    out = netlist(cell.write(tmp_path)["sch"], tmp_path / "order.spice")
+    header, devices, _ = subckt(out)
+    assert header[2:] == ["VSS", "OUT", "IN"]
+    assert devices["XM1"][5:] == ["sg13_hv_pmos", "w=0.3u", "l=0.45u", "ng=1", "m=1"]
+
+
+def test_rppd_netlist(tmp_path, home):
+    cell = Schematic("divider")
+    for name in ["TOP", "MID", "VSS"]:
+        cell.port(name)
+    cell.resistor("R1", "rppd", "TOP", "MID", 0.5e-6, 2e-6, segments=3, body="VSS")
+    cell.resistor("R2", "rppd", "MID", "VSS", 1e-6, 0.8e-6, body="VSS")
+    out = netlist(cell.write(tmp_path)["sch"], tmp_path / "divider.spice")
+    _, devices, _ = subckt(out)
+    assert devices == {
+        "XR1": ["XR1", "TOP", "MID", "VSS", "rppd", "w=0.5e-6", "l=2e-6", "m=1", "b=2"],
+        "XR2": ["XR2", "MID", "VSS", "VSS", "rppd", "w=1e-6", "l=0.8e-6", "m=1", "b=0"],
+    }
+
+
+# ---------------------------------------------------------------------------
+# Refusals
+# ---------------------------------------------------------------------------
+
+
+def test_missing_schematic_raises(tmp_path, home):
+    with pytest.raises(SchematicError, match="missing"):
+        netlist(tmp_path / "absent.sch", tmp_path / "absent.spice")
+
+
+def test_missing_symbol_raises(tmp_path, home):
+    paths = diffpair().write(tmp_path)
+    text = paths["sch"].read_text().replace("sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/nokit_nmos.sym", 1)
+    paths["sch"].write_text(text)
+    with pytest.raises(SchematicError, match="exited"):
+        netlist(paths["sch"], tmp_path / "diffpair.spice")
+
+
+def test_missing_xschem_raises(tmp_path):
+    sch = diffpair().write(tmp_path)["sch"]
+    with pytest.raises(SchematicError, match="did not run"):
+        netlist(sch, tmp_path / "diffpair.spice", env={"PATH": str(tmp_path)})
+
+
+def test_garbled_schematic_raises(tmp_path, home):
+    sch = tmp_path / "garbled.sch"
+    sch.write_text("this is no schematic\n")
+    with pytest.raises(SchematicError, match="no xschem schematic"):
+        netlist(sch, tmp_path / "garbled.spice")
+    sch.write_text("v {xschem version=3.4.7 file_version=1.2}\nC {sg13g2_pr/sg13_lv_nmos.sym 0 0 {name=\n")
+    with pytest.raises(SchematicError, match="ports"):
+        netlist(sch, tmp_path / "garbled.spice")
+
+
+def test_unknown_model_raises():
+    cell = Schematic("bad")
+    with pytest.raises(SchematicError, match="model='nokit_nmos'"):
+        cell.mos("M1", "nokit_nmos", "D", "G", "S", "B", 1e-6, 0.13e-6)
+    with pytest.raises(SchematicError, match="model='rppd'"):
+        cell.mos("M1", "rppd", "D", "G", "S", "B", 1e-6, 0.13e-6)
+    with pytest.raises(SchematicError, match="model='sg13_lv_nmos'"):
+        cell.resistor("R1", "sg13_lv_nmos", "A", "B", 1e-6, 1e-6)
+
+
+def test_repeated_names_raise():
+    cell = Schematic("twice")
+    cell.port("A")
+    with pytest.raises(SchematicError, match="port A"):
+        cell.port("A", "in")
+    cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1e-6, 0.13e-6)
+    with pytest.raises(SchematicError, match="device M1"):
+        cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1e-6, 0.13e-6)
+
+
+def test_bad_values_raise():
+    cell = Schematic("values")
+    with pytest.raises(SchematicError, match="direction"):
+        cell.port("A", "bidir")
+    with pytest.raises(SchematicError, match="ng"):
+        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 1e-6, 0.13e-6, ng=0)
+    with pytest.raises(SchematicError, match="positive"):
+        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 0.0, 0.13e-6)
+    with pytest.raises(SchematicError, match="net"):
+        cell.mos("M1", "sg13_lv_nmos", "D 1", "G", "S", "B", 1e-6, 0.13e-6)
+    with pytest.raises(SchematicError, match="m must be 1"):
+        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, m=2)
+    with pytest.raises(SchematicError, match="no parameter ng"):
+        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, ng=2)
+    with pytest.raises(SchematicError, match="segments"):
+        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, segments=0)
+    with pytest.raises(SchematicError, match="port"):
+        cell.write("unused")
+
+
+def test_no_m_above_one(tmp_path):
+    cell = diffpair()
+    cell.resistor("R1", "rppd", "OUTP", "OUTN", 1e-6, 1e-6, m=1)
+    text = cell.write(tmp_path)["sch"].read_text()
+    assert "m=1" in text
+    assert not [line for line in text.splitlines() if line.startswith("m=") and line != "m=1"]
+
+
+# ---------------------------------------------------------------------------
+# Netlist text
+# ---------------------------------------------------------------------------
+
+NETLIST = """** sch_path: diffpair.sch
+.include models.lib
+.subckt diffpair INP INN OUTP OUTN TAIL VSS
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=2
++ m=1
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.26u ng=3 m=1
+.ends
+.end
+"""
+
+
+def test_trim_keeps_block_and_comments():
+    kept, block = trim_netlist(NETLIST, "diffpair", "text")
+    assert kept[0] == "** sch_path: diffpair.sch"
+    assert kept[1].startswith(".subckt diffpair") and kept[-1] == ".ends"
+    assert "XM1 OUTN INP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1" in block
+    assert ".include models.lib" not in kept and ".end" not in kept
+
+
+def test_trim_refuses_broken_blocks():
+    with pytest.raises(SchematicError, match="no single .subckt diffpair"):
+        trim_netlist(NETLIST.replace(".ends\n", ""), "diffpair", "text")
+    with pytest.raises(SchematicError, match="no single .subckt other"):
+        trim_netlist(NETLIST, "other", "text")
+    with pytest.raises(SchematicError, match="no single"):
+        trim_netlist(NETLIST + NETLIST, "diffpair", "text")
+
+
+def test_check_finds_changed_devices(tmp_path):
+    sch = diffpair().write(tmp_path)["sch"]
+    _, block = trim_netlist(NETLIST, "diffpair", "text")
+    check_netlist(sch, block)
+    for old, new in [("w=2u", "w=2.5u"), ("l=0.26u", "l=0.13u"), ("ng=3", "ng=1"),
+                     ("sg13_lv_nmos w=2u", "sg13_hv_nmos w=2u"), ("XM2", "XM9")]:
+        changed = [line.replace(old, new) for line in block]
+        with pytest.raises(SchematicError, match="differs"):
+            check_netlist(sch, changed)
+
+
+def test_check_finds_changed_ports(tmp_path):
+    sch = diffpair().write(tmp_path)["sch"]
+    _, block = trim_netlist(NETLIST, "diffpair", "text")
+    for header in [".subckt diffpair INN INP OUTP OUTN TAIL VSS", ".subckt diffpair INP INN OUTP OUTN TAIL"]:
+        with pytest.raises(SchematicError, match="ports"):
+            check_netlist(sch, [header] + block[1:])
