@@ -192,9 +192,6 @@ def netlist(sch_path, out_path, env=None):
     run_env = dict(os.environ if env is None else env)
     run_env.setdefault("PDK_ROOT", str(kit.pdk_root()))
     run_env.update(PDK=kit.NAME, PWD=str(out.parent))
-    home = Path(run_env.get("HOME") or tempfile.mkdtemp(prefix="xschem-home-"))
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    run_env["HOME"] = str(home)
 
     # xschem 3.4.7 names the option top_is_subckt. Its lvs_netlist would
     # switch to the kit's lvs_format, which writes M devices where Magic's
@@ -202,11 +199,14 @@ def netlist(sch_path, out_path, env=None):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc()),
                "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(out.parent), "-N", out.name, str(sch)]
-    try:
-        result = subprocess.run(command, env=run_env, cwd=out.parent, capture_output=True,
-                                text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SchematicError(f"netlist: xschem did not run: {error}") from error
+    with tempfile.TemporaryDirectory(prefix="xschem-home-") as spare:
+        run_env["HOME"] = run_env.get("HOME") or spare
+        (Path(run_env["HOME"]) / ".xschem").mkdir(parents=True, exist_ok=True)
+        try:
+            result = subprocess.run(command, env=run_env, cwd=out.parent, capture_output=True,
+                                    text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SchematicError(f"netlist: xschem did not run: {error}") from error
     if result.returncode != 0:
         raise SchematicError(f"netlist: xschem exited {result.returncode} on {sch}\n"
                              f"{result.stdout[-2000:]}{result.stderr[-2000:]}")

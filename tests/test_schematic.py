@@ -2,6 +2,8 @@
 # test_schematic.py    xschem writer and netlister tests
 # ============================================================================
 
+import os
+
 import pytest
 
 from pocsteer.schematic import Schematic, SchematicError, check_netlist, netlist, trim_netlist
@@ -95,6 +97,12 @@ def test_missing_symbol_raises(tmp_path, home):
     paths["sch"].write_text(text)
     with pytest.raises(SchematicError, match="exited"):
         netlist(paths["sch"], tmp_path / "diffpair.spice")
+
+
+def test_netlist_without_home(tmp_path):
+    sch = diffpair().write(tmp_path)["sch"]
+    out = netlist(sch, tmp_path / "diffpair.spice", env={"PATH": os.environ["PATH"]})
+    assert set(subckt(out)[1]) == {"XM1", "XM2"}
 
 
 def test_missing_xschem_raises(tmp_path):
