@@ -80,8 +80,7 @@ def build_parser():
     ring = prim.add_parser("ring")
     ring.add_argument("--kind", default="ptap")
     ring.add_argument("--width", type=number, default=0.8e-6)
-    ring.add_argument("--inner-w", type=number, default=10e-6)
-    ring.add_argument("--inner-h", type=number, default=10e-6)
+    ring.add_argument("--spacing", type=number, default=1e-6)
     ring.add_argument("--name", default="ring")
     ring.add_argument("-o", "--output", required=True)
     return parser
@@ -95,8 +94,7 @@ def make(args):
                                 groups=args.groups, w=args.w, l=args.l, fingers=args.fingers, name=args.name)
     if args.prim == "swpair":
         return prims.switch_pair(args.w, args.l, args.fingers, flavour=args.flavour, name=args.name)
-    return prims.ring(args.kind, width=args.width * 1e6, inner_w=args.inner_w * 1e6,
-                      inner_h=args.inner_h * 1e6, name=args.name)
+    return prims.ring(args.kind, width=args.width, spacing=args.spacing, name=args.name)
 
 
 def main(argv=None):

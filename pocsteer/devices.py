@@ -64,6 +64,23 @@ class Device:
                 target.clear(index)
         return target
 
+    def strips(self):
+        """Centres (x, y) of the source and drain strips, left to right.
+
+        Magic leaves the last strip of an even finger count unlabelled, so
+        the strips are found from the Metal1 shapes and not from labels.
+        """
+        layout = db.Layout()
+        layout.read(str(self.gds))
+        cell = layout.cell(self.cell_name)
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"]))).merged()
+        found = []
+        for polygon in region.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.height() > box.width():
+                found.append((box.center().x, box.center().y))
+        return sorted(found)
+
     def terminals(self):
         """Label name to position in um, as Magic wrote them on Metal1."""
         layout = db.Layout()

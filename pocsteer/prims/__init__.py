@@ -4,6 +4,7 @@
 
 from .base import ParameterError
 from .ring import Ring
+from .swpair import SwitchPair
 from .unitarray import UnitArray
 
 
@@ -15,5 +16,11 @@ def unit_array(units=31, pattern="centroid", dummies=1, ring="ptap", groups=None
                      l=round(l * 1e6, 4), fingers=fingers, name=name)
 
 
-def ring(kind="ptap", width=0.8, inner_w=10.0, inner_h=10.0, name="ring"):
-    return Ring(kind=kind, width=width, inner_w=inner_w, inner_h=inner_h, name=name)
+def ring(kind="ptap", width=0.8e-6, spacing=1e-6, name="ring"):
+    """A guard ring around a one-finger transistor; sizes in metres."""
+    return Ring(kind=kind, width=round(width * 1e6, 4), spacing=round(spacing * 1e6, 4), name=name)
+
+
+def switch_pair(w=2e-6, l=0.13e-6, fingers=4, flavour="lv", name=None):
+    """The differential switch pair; w is each side's total width in metres."""
+    return SwitchPair(w=round(w * 1e6, 4), l=round(l * 1e6, 4), fingers=fingers, flavour=flavour, name=name)

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import devices
 from ..draw import Canvas
 from .base import Primitive, ParameterError
 
@@ -46,10 +47,11 @@ def draw_ring(canvas, outer, width, kind):
 
 @dataclass(frozen=True)
 class Ring(Primitive):
+    """A guard ring around a one-finger transistor whose bulk is the ring."""
+
     kind: str = "ptap"
     width: float = 0.8
-    inner_w: float = 10.0
-    inner_h: float = 10.0
+    spacing: float = 1.0
     name: str = "ring"
 
     def __post_init__(self):
@@ -57,24 +59,49 @@ class Ring(Primitive):
             raise ParameterError(f"kind: {self.kind!r} is not one of {', '.join(KINDS)}")
         if self.width < 0.46:
             raise ParameterError(f"width: {self.width} um is below 0.46 um, the narrowest contacted ring")
-        if self.inner_w < 1.0 or self.inner_h < 1.0:
-            raise ParameterError("inner: the opening must be at least 1 um each way")
+        if self.spacing < 0.3:
+            raise ParameterError(f"spacing: {self.spacing} um is below 0.3 um")
 
     @property
     def net(self):
         return "VSS" if self.kind == "ptap" else "VDD"
 
     @property
+    def model(self):
+        return "sg13_lv_nmos" if self.kind == "ptap" else "sg13_lv_pmos"
+
+    @property
     def ports(self):
-        return [self.net]
+        return ["D", "G", "S", self.net]
 
     def draw(self, layout):
+        device = devices.mos(self.model, 1.0, 0.13, 1)
+        cell = device.load_into(layout)
+        box = cell.bbox().to_dtype(layout.dbu)
+        (left_x, strip_y), (right_x, _) = device.strips()
+        gate_x, gate_y = device.terminals()["G"]
+
         top = layout.create_cell(self.name)
         canvas = Canvas(layout, top)
-        outer = db.DBox(0, 0, self.inner_w + 2 * self.width, self.inner_h + 2 * self.width)
+        inset = self.width + self.spacing + 1.5
+        top.insert(db.CellInstArray(cell.cell_index(),
+                                    db.Trans(canvas.dbu(inset - box.left), canvas.dbu(inset - box.bottom))))
+        x0 = inset - box.left
+        y0 = inset - box.bottom
+        for name, x in (("D", left_x), ("S", right_x)):
+            canvas.pin("Metal1", name, x0 + x - 0.1, y0 + strip_y - 0.1, x0 + x + 0.1, y0 + strip_y + 0.1)
+        canvas.pin("Metal1", "G", x0 + gate_x - 0.1, y0 + gate_y - 0.05, x0 + gate_x + 0.1, y0 + gate_y + 0.05)
+
+        outer = db.DBox(0, 0, 2 * inset + box.width(), 2 * inset + box.height())
+        if self.kind == "ntap":
+            well = 1.0
+            canvas.box("NWell", inset - well, inset - well, inset + box.width() + well, inset + box.height() + well)
+            outer = db.DBox(-1.0, -1.0, outer.right + 1.0, outer.top + 1.0)
         draw_ring(canvas, outer, self.width, self.kind)
-        canvas.pin("Metal1", self.net, 0, 0, outer.right, self.width)
+        canvas.pin("Metal1", self.net, outer.left, outer.bottom, outer.right, outer.bottom + self.width)
         return top
 
     def schematic(self, sheet):
-        sheet.port(self.net, "inout")
+        for port in self.ports:
+            sheet.port(port, "inout")
+        sheet.mos("M1", self.model, "D", "G", "S", self.net, 1e-6, 0.13e-6, 1)

@@ -97,9 +97,9 @@ class UnitArray(Primitive):
         device_cell = device.load_into(layout)
         terminals = device.terminals()
         activ = _activ_box(layout, device_cell)
-        strips = sorted((name, x) for name, (x, y) in terminals.items() if not name.startswith("G"))
-        sources = [x for name, x in strips if name.startswith("D")]
-        drains = [x for name, x in strips if name.startswith("S")]
+        strips = [x for x, y in device.strips()]
+        sources = strips[0::2]
+        drains = strips[1::2]
         gate_pads = [xy for name, xy in terminals.items() if name.startswith("G")]
         gate_y = gate_pads[0][1]
         device_box = device_cell.bbox().to_dtype(layout.dbu)
