@@ -58,7 +58,12 @@ class Primitive:
             sheet = Schematic(self.name)
             self.schematic(sheet)
             paths = sheet.write(work)
-            netlist(paths["sch"], work / f"{self.name}.spice")
+            spice = netlist(paths["sch"], work / f"{self.name}.spice")
+
+            # The netlist names the folder it was made in, so that line is
+            # pointed at the final folder to keep rebuilt views equal.
+            spice = Path(spice)
+            spice.write_text(spice.read_text().replace(str(work), str(folder)))
 
             if folder.exists():
                 for item in work.iterdir():

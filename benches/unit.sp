@@ -1,0 +1,24 @@
+* ============================================================================
+* unit.sp    one unit of cs31 from an ideal gate voltage
+* ============================================================================
+
+* Gate voltage
+* Set for 103.2 uA in one unit at mos_tt without mismatch, so the bench
+* measures the unit alone and not a reference mirror as well.
+.param vgate = 0.8984
+.param vdrain = 0.54
+
+Vgate   g   0  {vgate}
+Vbus    d   0  {vdrain}
+Vunit   d4  0  {vdrain}
+
+* Array, group D4 holds one unit
+xdut g d d d d d4 0 cs31
+
+.control
+op
+let i_unit = -i(vunit) * 1e6
+echo "i_unit_ua = $&i_unit"
+.endc
+
+.end
