@@ -1,0 +1,75 @@
+# pocsteer
+
+pocsteer is a Python library of layout primitives for current-steering
+converters on IHP SG13G2, and the blocks built from them. A primitive is a
+generator: given its parameters it writes a GDS layout, an xschem schematic
+and symbol, and the SPICE netlist that xschem makes from the schematic.
+
+The library now holds the unit current-source array, the differential switch
+pair and the guard ring, with the guard-ring enclosure check. The cascode
+mirror, the rppd loads, dac5 and the LDO follow. Open items stand in
+`signoff/pending`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. The first builds the
+primitives and runs their sign-off, the second runs the tests.
+
+    make signoff
+    make test
+
+Both install the package with `pip install -e '.[test]'` first. `.ci/run` does
+the same on a clean clone, installs the Debian packages it needs, and prints
+the pending list and its own run time.
+
+The primitives can be made one at a time:
+
+    pocsteer prim unitarray --units 31 --pattern centroid --dummies 1 --ring ptap -o build/cs31
+    pocsteer prim swpair --w 2u --l 0.13u --fingers 4 -o build/sw1
+    pocsteer prim ring --kind ptap -o build/ring
+
+or from Python:
+
+    from pocsteer import prims
+    array = prims.unit_array(31, pattern="centroid", dummies=1)
+    array.grouped([8, 8, 8, 4, 2, 1]).write("build/cs31_dac5")
+
+Bad input stops a command with exit status 2 and a message that names the
+parameter. A command writes through a temporary folder, so a failed run leaves
+no partial views.
+
+| Target | Work |
+|---|---|
+| `make prims` | The default primitive cells in build/prims |
+| `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims) |
+| `make signoff` | The whole sign-off of `BLOCK` |
+| `make signoff CORNER=mos_ss` | Every bench at one corner into build/look, a design look and not a sign-off |
+| `make test` | The pytest tests |
+| `make bench` | Generation time and peak memory of cs31, sw1 and a 127-unit array |
+
+## Tools
+
+The project needs these tools on the PATH, with the kit in `$PDK_ROOT`:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The sign-off command. Only a run whose last line is SIGNOFF PASS is signed off |
+| Magic | Device cells from the kit's generators, extraction |
+| Netgen | LVS |
+| KLayout and its Python module | Drawing, DRC with the kit's deck |
+| xschem | Schematics, symbols and netlists |
+| ngspice | Benches |
+| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` |
+
+`signoff run signoff/prims.toml` ends with SIGNOFF OPEN while the pending list
+holds rows for parts that are not built yet. That verdict is not a sign-off.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| pocsteer/ | The package: kit, devices, drawing, schematic writer, placement, primitives, checks, command |
+| benches/ | ngspice decks run by the sign-off |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted-fault patches |
+| doc/ | Datasheets and the design review table |
