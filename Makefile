@@ -47,7 +47,7 @@ ifeq ($(CORNER),)
 else
 	mkdir -p build/look
 	for bench in $$(sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/$(BLOCK).toml | tail -n +2); do \
-	  signoff sim signoff/$(BLOCK).toml $$bench --corner $(CORNER) | tee build/look/$$bench-$(CORNER).txt || exit 1; \
+	  signoff sim signoff/$(BLOCK).toml $$bench --corner $(CORNER) --out build/look/$$bench-$(CORNER) || exit 1; \
 	done
 endif
 

@@ -6,7 +6,9 @@
 * Set for 103.2 uA in one unit at mos_tt without mismatch, so the bench
 * measures the unit alone and not a reference mirror as well.
 .param vgate = 0.8984
-.param vdrain = 0.54
+
+* Drain at the common-source node, VDDL less the on switch's VGS
+.param vdrain = {vdd - 0.66}
 
 Vgate   g   0  {vgate}
 Vbus    d   0  {vdrain}
