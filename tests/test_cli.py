@@ -1,0 +1,113 @@
+# ============================================================================
+# test_cli.py    pocsteer command refusals and output folder safety
+# ============================================================================
+
+import subprocess
+import sys
+
+import pytest
+
+from pocsteer import cli
+
+RING_VIEWS = {"ring.gds", "ring.sch", "ring.sym", "ring.spice"}
+
+
+def case(argv, parameter, allowed, *marks):
+    return pytest.param(argv, parameter, allowed, id=" ".join(argv), marks=marks)
+
+
+# Arguments, the parameter the message names, and a piece of the allowed range
+REFUSALS = [
+    case(["prim", "unitarray", "--units", "0"], "units:", "1 or more"),
+    case(["prim", "unitarray", "--l", "0.4u"], "l:", "0.45 um"),
+    case(["prim", "swpair", "--l", "0.12u"], "l:", "0.13 um"),
+    case(["prim", "swpair", "--l", "0.4u", "--flavour", "hv"], "l:", "0.45 um"),
+    case(["prim", "unitarray", "--fingers", "0"], "fingers:", "1 or more"),
+    case(["prim", "swpair", "--fingers", "0"], "fingers:", "1 or more"),
+    case(["prim", "swpair", "--w", "0.5u", "--fingers", "4"], "w:", "0.15 um"),
+    case(["prim", "unitarray", "--w", "1.001u", "--fingers", "4"], "w:", "0.01 um"),
+    case(["prim", "unitarray", "--pattern", "spiral"], "pattern:", "centroid, row"),
+    case(["prim", "unitarray", "--ring", "moat"], "ring:", "ptap, none"),
+    case(["prim", "swpair", "--flavour", "xv"], "flavour:", "lv, hv"),
+    case(["prim", "ring", "--kind", "moat"], "kind:", "ptap, ntap"),
+    case(["prim", "unitarray", "--groups", "8,8,8,4,2"], "groups:", "units = 31"),
+    case(["prim", "unitarray", "--groups", "16,8,8,4,2"], "groups:", "units = 31"),
+    case(["prim", "unitarray", "--w", "2x"], "--w", "not a number"),
+    case(["prim", "unitarray", "--units", "3x"], "--units", "not a whole number"),
+    case(["--kit", "nokit", "prim", "ring"], "kit:", "ihp-sg13g2"),
+    case(["prim", "unitarray", "--name", "a-b"], "name", "identifier",
+         pytest.mark.xfail(strict=True, reason=(
+             "pocsteer:miss:name-unchecked a cell name that is no plain identifier is refused "
+             "only by the schematic writer, whose SchematicError escapes main as a traceback "
+             "with exit status 1"))),
+]
+
+
+@pytest.fixture
+def home(tmp_path, monkeypatch):
+    folder = tmp_path / "home"
+    folder.mkdir()
+    monkeypatch.setenv("HOME", str(folder))
+    return folder
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("argv, parameter, allowed", REFUSALS)
+def test_bad_input_is_refused(tmp_path, capsys, argv, parameter, allowed):
+    code = cli.main([*argv, "-o", str(tmp_path / "out")])
+    error = capsys.readouterr().err
+    assert code == 2
+    assert parameter in error
+    assert allowed in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "pocsteer:miss:late-refusal the unit array checks the 10 nm finger grid only when the "
+    "device is drawn, after write has made the missing parent of the output folder, so the "
+    "refused run leaves that parent behind"))
+def test_late_refusal_creates_no_parent(tmp_path, capsys):
+    code = cli.main(["prim", "unitarray", "--w", "1.001u", "--fingers", "4",
+                     "-o", str(tmp_path / "new" / "out")])
+    assert code == 2
+    assert "w:" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("argv, parameter, allowed", [
+    case(["prim", "unitarray", "--units", "0"], "units:", "1 or more"),
+    case(["prim", "swpair", "--w", "2x"], "--w", "not a number"),
+])
+def test_process_exit_status(tmp_path, argv, parameter, allowed):
+    run = subprocess.run([sys.executable, "-m", "pocsteer.cli", *argv, "-o", str(tmp_path / "out")],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 2, run.stderr
+    assert parameter in run.stderr
+    assert allowed in run.stderr
+    assert "Traceback" not in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
+# Existing output folder
+# ---------------------------------------------------------------------------
+
+def test_runs_keep_other_files(tmp_path, home):
+    runs = tmp_path / "runs"
+    out = runs / "out"
+    out.mkdir(parents=True)
+    (out / "keep.txt").write_text("keep\n")
+
+    # Refused run
+    assert cli.main(["prim", "ring", "--kind", "moat", "-o", str(out)]) == 2
+    assert [item.name for item in out.iterdir()] == ["keep.txt"]
+    assert list(runs.iterdir()) == [out]
+
+    # Good run into the same folder
+    assert cli.main(["prim", "ring", "-o", str(out)]) == 0
+    assert {item.name for item in out.iterdir()} == RING_VIEWS | {"keep.txt"}
+    assert (out / "keep.txt").read_text() == "keep\n"
+    assert list(runs.iterdir()) == [out]
