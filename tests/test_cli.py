@@ -35,11 +35,7 @@ REFUSALS = [
     case(["prim", "unitarray", "--w", "2x"], "--w", "not a number"),
     case(["prim", "unitarray", "--units", "3x"], "--units", "not a whole number"),
     case(["--kit", "nokit", "prim", "ring"], "kit:", "ihp-sg13g2"),
-    case(["prim", "unitarray", "--name", "a-b"], "name", "identifier",
-         pytest.mark.xfail(strict=True, reason=(
-             "pocsteer:miss:name-unchecked a cell name that is no plain identifier is refused "
-             "only by the schematic writer, whose SchematicError escapes main as a traceback "
-             "with exit status 1"))),
+    case(["prim", "unitarray", "--name", "a-b"], "name", "identifier"),
 ]
 
 
@@ -65,10 +61,6 @@ def test_bad_input_is_refused(tmp_path, capsys, argv, parameter, allowed):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "pocsteer:miss:late-refusal the unit array checks the 10 nm finger grid only when the "
-    "device is drawn, after write has made the missing parent of the output folder, so the "
-    "refused run leaves that parent behind"))
 def test_late_refusal_creates_no_parent(tmp_path, capsys):
     code = cli.main(["prim", "unitarray", "--w", "1.001u", "--fingers", "4",
                      "-o", str(tmp_path / "new" / "out")])

@@ -111,9 +111,6 @@ def test_bad_call_is_refused(function, options, parameter):
         function(**options)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "pocsteer:miss:dummies-whole unit_array(dummies=1.5) is accepted and only fails in "
-    "draw with a TypeError"))
 def test_fractional_dummies_are_refused():
     with pytest.raises(ParameterError, match="dummies"):
         prims.unit_array(31, dummies=1.5)
@@ -268,9 +265,6 @@ def test_source_bars_just_past_the_limit():
         UnitArray(units=31, unit_ma=0.91).layout()
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "pocsteer:miss:vss-strap-width the unit array's Metal3 VSS straps are a fixed 2 um "
-    "(4 mA) whatever the array, and cs127 puts 6.55 mA on each without a refusal"))
 def test_large_array_wires_meet_rating():
     array = prims.unit_array(127)
     array.layout()

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import shutil
 import tempfile
 from pathlib import Path
@@ -17,8 +18,15 @@ class ParameterError(ValueError):
 
 
 def check_positive(name, value, least):
-    if not isinstance(value, int) or value < least:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name}: {value!r} must be a whole number of {least} or more")
+    if value < least:
         raise ParameterError(f"{name}: {value} is below {least}, it must be a whole number of {least} or more")
+
+
+def check_name(name):
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise ParameterError(f"name: {name!r} is not an identifier (a letter, then letters, digits or underscores)")
 
 
 def check_length(name, value, flavour):
@@ -47,10 +55,10 @@ class Primitive:
         from ..schematic import Schematic, netlist
 
         folder = Path(folder)
+        layout, top = self.layout()
         folder.parent.mkdir(parents=True, exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
         try:
-            layout, top = self.layout()
             options = db.SaveLayoutOptions()
             options.add_cell(top.cell_index())
             layout.write(str(work / f"{self.name}.gds"), options)

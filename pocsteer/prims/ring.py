@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import devices
 from ..draw import Canvas
-from .base import Primitive, ParameterError
+from .base import Primitive, ParameterError, check_name
 
 KINDS = ("ptap", "ntap")
 
@@ -61,6 +61,7 @@ class Ring(Primitive):
             raise ParameterError(f"width: {self.width} um is below 0.46 um, the narrowest contacted ring")
         if self.spacing < 0.3:
             raise ParameterError(f"spacing: {self.spacing} um is below 0.3 um")
+        check_name(self.name)
 
     @property
     def net(self):

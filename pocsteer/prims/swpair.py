@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import devices, kit
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_length, check_positive
+from .base import Primitive, ParameterError, check_length, check_name, check_positive
 from .ring import draw_ring
 
 FLAVOURS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
@@ -52,6 +52,7 @@ class SwitchPair(Primitive):
                                  f"{STRIP * kit.CURRENT_MA_PER_UM['Metal1']:.2f} mA a finger on Metal1")
         if self.name is None:
             object.__setattr__(self, "name", "sw1")
+        check_name(self.name)
 
     @property
     def model(self):

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import devices, kit, placement
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_length, check_positive
+from .base import Primitive, ParameterError, check_length, check_name, check_positive
 from .ring import draw_ring
 
 UNIT_CURRENT_MA = 3.2 / 31
@@ -47,22 +47,25 @@ class UnitArray(Primitive):
 
     def __post_init__(self):
         check_positive("units", self.units, 1)
-        if self.dummies < 0:
-            raise ParameterError(f"dummies: {self.dummies} is below 0")
+        check_positive("dummies", self.dummies, 0)
         if self.ring not in ("ptap", "none"):
             raise ParameterError(f"ring: {self.ring!r} is not one of ptap, none")
         if self.pattern not in placement.PATTERNS:
             raise ParameterError(f"pattern: {self.pattern!r} is not one of {', '.join(placement.PATTERNS)}")
         check_positive("fingers", self.fingers, 1)
         check_length("l", self.l, "hv")
-        if self.w / self.fingers < kit.WMIN - 1e-9:
-            raise ParameterError(f"w: {self.w} um over {self.fingers} fingers gives {self.w / self.fingers:.3f} um, below {kit.WMIN} um a finger")
+        finger = self.w / self.fingers
+        if finger < kit.WMIN - 1e-9:
+            raise ParameterError(f"w: {self.w} um over {self.fingers} fingers gives {finger:.3f} um, below {kit.WMIN} um a finger")
+        if finger < 0.3 and abs(round(finger / 0.01) * 0.01 - finger) > 1e-6:
+            raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
         groups = tuple(self.groups) if self.groups else tuple(placement.default_groups(self.units))
         if any(group < 1 for group in groups) or sum(groups) != self.units:
             raise ParameterError(f"groups: {list(groups)} must be counts of 1 or more adding up to units = {self.units}")
         object.__setattr__(self, "groups", groups)
         if self.name is None:
             object.__setattr__(self, "name", f"cs{self.units}")
+        check_name(self.name)
         try:
             self.grid()
         except placement.PlacementError as error:
@@ -177,11 +180,13 @@ class UnitArray(Primitive):
         array_top = total_rows * pitch_y + TAP_HEIGHT
         needed = width_for(max(row_units) * unit_current / 2, "Metal2", 0.2)
         if SOURCE_BAR[1] - SOURCE_BAR[0] < needed:
-            raise ParameterError(f"w: a source bar of {SOURCE_BAR[1] - SOURCE_BAR[0]} um cannot carry its row")
+            raise ParameterError(f"units: a row of {max(row_units)} units needs a {needed} um source bar, "
+                                 f"more than the {SOURCE_BAR[1] - SOURCE_BAR[0]:.2f} um drawn")
 
         # Gate lines
         core_rows = [row for row in range(total_rows) if row_units[row]]
-        gate_x = left_edge - RING_WIDTH - self.spacing - STRAP_WIDTH - 3 * BUS_SPACE - BUS_WIDTH
+        strap_width = width_for(self.units * unit_current / 2, "Metal3", STRAP_WIDTH)
+        gate_x = left_edge - RING_WIDTH - self.spacing - strap_width - 3 * BUS_SPACE - BUS_WIDTH
         for row in core_rows:
             origin_y = row * pitch_y + device_bottom
             canvas.box("Metal2", gate_x, origin_y + gate_bar[0], right_edge, origin_y + gate_bar[1])
@@ -199,8 +204,8 @@ class UnitArray(Primitive):
         if self.ring == "ptap":
             draw_ring(canvas, ring_box, RING_WIDTH, "ptap")
         for side in (left_edge - self.spacing - RING_WIDTH, right_edge + self.spacing):
-            strap_x1 = side - (STRAP_WIDTH - RING_WIDTH) / 2
-            strap_x2 = strap_x1 + STRAP_WIDTH
+            strap_x1 = side - (strap_width - RING_WIDTH) / 2
+            strap_x2 = strap_x1 + strap_width
             canvas.box("Metal1", strap_x1, ring_box.bottom, strap_x2, ring_box.top)
             canvas.wire("Metal3", strap_x1, ring_box.bottom, strap_x2, ring_box.top, "VSS",
                         self.units * unit_current / 2)
