@@ -67,28 +67,40 @@ def centroid(rows, cols, groups):
     grid = [[None] * cols for _ in range(rows)]
     half = [(row, col) for row in range(rows // 2) for col in range(cols)]
 
+    # reservation count, odd groups first
+    # Pairs of odd groups and the pair each leftover unit spoils are counted before any even
+    # group, so a shortage names an even group unless the odd groups alone overflow the core.
+    odd = [index for index, size in enumerate(groups) if size % 2]
+    even = [index for index, size in enumerate(groups) if size % 2 == 0]
+    reserved = 0
+    for index in odd:
+        reserved += groups[index] // 2
+        if reserved > len(half):
+            raise PlacementError(f"{_label(index, groups[index])} cannot be placed in point-symmetric pairs on a {core}")
+    spare = len(half) - reserved
+
     # odd units beside a dummy, nearest pairs first
     nearest = sorted(half, key=lambda site: ((2 * site[0] - rows + 1) ** 2 + (2 * site[1] - cols + 1) ** 2, site))
     taken = set()
-    for index, size in enumerate(groups):
-        if size % 2:
-            if len(taken) == len(half):
-                raise PlacementError(f"{_label(index, size)} has no spare pair of sites for its odd unit on a {core}")
-            row, col = nearest[len(taken)]
-            taken.add((row, col))
-            grid[row][col] = index
+    for index in odd:
+        if len(taken) == spare:
+            raise PlacementError(f"{_label(index, groups[index])} has no spare pair of sites for its odd unit on a {core}")
+        row, col = nearest[len(taken)]
+        taken.add((row, col))
+        grid[row][col] = index
+    reserved += len(taken)
+
+    for index in even:
+        reserved += groups[index] // 2
+        if reserved > len(half):
+            raise PlacementError(f"{_label(index, groups[index])} cannot be placed in point-symmetric pairs on a {core}")
 
     # point-symmetric pairs
     # The half is walked row by row, each row starting one column further on. A group dealt at a
     # fixed interval then lands in other columns on every row instead of forming a stripe.
     walk = [(row, (row + step) % cols) for row in range(rows // 2) for step in range(cols)]
     free = [site for site in walk if site not in taken]
-    needed = 0
-    for index, size in enumerate(groups):
-        needed += size // 2
-        if needed > len(free):
-            raise PlacementError(f"{_label(index, size)} cannot be placed in point-symmetric pairs on a {core}")
-    weights = [size // 2 for size in groups] + [len(free) - needed]
+    weights = [size // 2 for size in groups] + [len(half) - reserved]
     for (row, col), index in zip(free, _deal(weights)):
         if index < len(groups):
             grid[row][col] = grid[rows - 1 - row][cols - 1 - col] = index

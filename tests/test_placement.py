@@ -85,9 +85,30 @@ def test_centroid_refuses_even_group_left_short():
         place(31, [9, 9, 9, 4])
 
 
+def test_centroid_refuses_even_group_left_short_when_listed_first():
+    # odd groups reserve their pairs first, so the shortage falls on the even group
+    with pytest.raises(PlacementError, match=r"group 0 \(4 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        place(31, [4, 9, 9, 9])
+
+
 def test_centroid_refuses_leftover_without_spare_pair():
     with pytest.raises(PlacementError, match=r"group 2 \(1 unit\) has no spare pair"):
         place(4, [1, 1, 1, 1])
+
+
+@pytest.mark.parametrize("groups, message", [
+    ([9, 9, 9, 3, 1], r"group 3 \(3 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+    ([1, 3, 9, 9, 9], r"group 3 \(9 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+])
+def test_centroid_refuses_odd_groups_past_spare_pairs(groups, message):
+    # 13 pairs leave 3 spare pairs for 5 leftover units
+    with pytest.raises(PlacementError, match=message):
+        place(31, groups)
+
+
+def test_centroid_refuses_odd_group_past_core():
+    with pytest.raises(PlacementError, match=r"group 0 \(7 units\) cannot be placed in point-symmetric pairs on a 2 x 2 core"):
+        centroid(2, 2, [7])
 
 
 def test_centroid_refuses_odd_core():
@@ -99,6 +120,33 @@ def test_large_array_builds():
     rows, cols, grid = place(127)
     assert (rows, cols) == (8, 16)
     check_centroids(grid, default_groups(127))
+
+
+# ---------------------------------------------------------------------------
+# Known limits of the centroid pattern
+# ---------------------------------------------------------------------------
+
+THREE_ODD = [(29, [25, 3, 1]), (9, [5, 3, 1])]
+
+
+@pytest.mark.parametrize("units, groups", THREE_ODD)
+def test_centroid_builds_three_odd_groups(units, groups):
+    place(units, groups)
+
+
+@pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_odd_leftovers "
+                   "the third odd group's leftover unit lands over one site pitch off the centre and place does not refuse it")
+@pytest.mark.parametrize("units, groups", THREE_ODD)
+def test_centroid_keeps_three_odd_groups_within_one_pitch(units, groups):
+    _, _, grid = place(units, groups)
+    check_centroids(grid, groups)
+
+
+@pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_single_groups "
+                   "only the two pairs nearest the centre hold a one-unit group within one pitch, so twelve one-unit groups are refused")
+def test_centroid_builds_twelve_single_groups():
+    _, _, grid = place(12)
+    check_centroids(grid, default_groups(12))
 
 
 # ---------------------------------------------------------------------------
