@@ -1,0 +1,314 @@
+==========
+Primitives
+==========
+
+A pocsteer primitive is a generator. From its parameters it draws a layout in
+klayout.db around device cells made by the Magic device generators of the IHP
+SG13G2 PDK, and writes four views into one folder: the GDS, an xschem
+schematic and symbol, and the SPICE netlist that xschem makes from the
+schematic. Three primitives are built. The unit current-source array holds the
+current sources of a converter, the differential switch pair steers one
+segment of them, and the guard ring draws the ptap or ntap ring that the other
+two use as well. An enclosure check finds a missing ring. The default cells
+cs31, sw1 and ring are signed off by the prims configuration (section 5).
+
+1 Unit current-source array
+===========================
+
+The unit array places identical sg13_hv_nmos units on a grid, surrounds them
+with dummy units and a ptap guard ring, and collects the drains of each group
+of units on a separate port. cs31 is the 31-unit array of dac5. Its
+parameters are listed below.
+
+=========  =========  ==================================================
+Parameter  Default    Allowed
+=========  =========  ==================================================
+units      31         1 or more
+pattern    centroid   centroid, row
+dummies    1          0 or more rings of dummy units
+ring       ptap       ptap, none
+groups     binary     counts of 1 or more that add up to units
+w          48 um      at least 0.15 um a finger
+l          2 um       at least 0.45 um
+fingers    8          1 or more
+=========  =========  ==================================================
+
+With no groups given, a count of the form 2^n - 1 is split into binary groups,
+largest first (16, 8, 4, 2, 1 for 31), and any other count gets one group per
+unit.
+
+1.1 Placement
+-------------
+
+The core grid is the smallest rectangle of at least ``units`` sites with an
+even number of rows and columns, and of two such rectangles of equal area the
+one nearer to square is taken. For 31 units the core is 4 x 8, and the one
+spare site becomes a dummy. One ring of dummy units makes 6 x 10 sites and 60
+devices, of which 29 are dummies with gate, drain and source on VSS.
+
+The centroid pattern places every group of two or more units in pairs of sites
+that are point-symmetric about the core centre, which puts the centroid of the
+group on the centre. The odd unit of a group takes a site next to the centre
+whose point-symmetric partner is left as a dummy, and its centroid is then at
+most one site pitch off. The pairs of each group are dealt across rows and
+columns to avoid stripes. The core of cs31 is placed as below, top row first,
+with the drain port of each site and x for the spare site.
+
+==  ==  ==  ==  ==  ==  ==  ==
+D3  D0  D1  D0  D2  D0  D1  D0
+D1  D0  D2  D0  x   D1  D0  D0
+D0  D0  D1  D4  D0  D2  D0  D1
+D0  D1  D0  D2  D0  D1  D0  D3
+==  ==  ==  ==  ==  ==  ==  ==
+
+The site pitch of cs31 is 20.34 um across and 8.03 um up. A ptap tap row
+(Activ, pSD, contacts and Metal1, 0.62 um high) runs below, between and above
+the rows of units. No unit is more than one site pitch from a tap, well inside
+the 20 um of the latch-up rule LU.b. The ptap guard ring is 0.8 um wide and
+sits 1.0 um outside the tap rows.
+
+1.2 Wiring
+----------
+
+The sources run down on Metal1 to the tap row below each unit, and a Metal2
+source bar over each tap row joins them through Via1. Metal3 VSS straps over
+the left and right sides of the ring feed the tap rows and source bars from
+both ends, and each bar carries at most half the current of its row. The
+unit gates of a row are joined by a Metal2 gate line, and the gate lines meet
+on a Metal3 bar left of the ring. Dummy gates are tied to the tap row above.
+
+Each unit has a Metal2 drain bar across its drain strips. In each column, a
+vertical Metal3 bus for each group picks up the drain bars of that group
+through Via2 and runs above the ring to the horizontal Metal4 segment bus of
+the group. Every unit has the same drain bar and the same Via1 and Via2 count
+onto its bus.
+
+Every current-carrying width is derived from the current it carries, at most
+1 mA per um on Metal1 and 2 mA per um on Metal2 to Metal5 (SG13G2 Process
+Specification, section 2.15). The rating assumes 103.2 uA a unit, the dac5 LSB
+of 3.2 mA / 31, whatever the unit size. The widths of cs31 and the largest
+current on each are listed below. Buses are drawn at least 1.0 um wide.
+
+================  ======  ======  ========  ===========================
+Wire              Layer   Width   Current   Carries
+================  ======  ======  ========  ===========================
+Source bar        Metal2  1.8 um  0.413 mA  half of an eight-unit row
+VSS strap         Metal3  2.0 um  1.600 mA  half of the array
+Column drain bus  Metal3  1.0 um  0.310 mA  three D0 units
+Segment bus       Metal4  1.0 um  1.652 mA  the 16 units of D0
+================  ======  ======  ========  ===========================
+
+1.3 Ports and regrouping
+------------------------
+
+The ports of the unit array are listed below.
+
+==========  ======  =========================================  ======================
+Port        Layer   Place                                      Function
+==========  ======  =========================================  ======================
+G           Metal3  left of the ring                           unit gates
+D0 to Dn-1  Metal4  right of the ring, above the array         one drain per group
+VSS         Metal3  straps over the left and right ring sides  sources, dummies, ring
+==========  ======  =========================================  ======================
+
+The drain ports follow the order of the groups. With the default grouping of
+cs31, D0 holds 16 units, D1 8, D2 4, D3 2 and D4 1. A block regroups an array
+with ``array.grouped([8, 8, 8, 4, 2, 1])``, which keeps the device, pattern,
+dummies and ring and gives one drain port per new group (D0 to D5 for dac5).
+
+An even group that cannot be placed in pairs is refused with a message that
+names the group. The row pattern places the groups one after another, row by
+row, and exists only for comparison.
+
+2 Differential switch pair
+==========================
+
+The switch pair steers the current of one segment to DP or DN. It is two
+transistors of total width ``w`` each, with a common source S, built from
+one-finger devices so that the two sides interleave. Its parameters are listed
+below.
+
+=========  =======  =====================================================
+Parameter  Default  Allowed
+=========  =======  =====================================================
+w          2 um     total of each side, at least 0.15 um a finger
+l          0.13 um  at least 0.13 um (lv) or 0.45 um (hv)
+fingers    4        1 or more
+flavour    lv       lv (sg13_lv_nmos), hv (sg13_hv_nmos)
+=========  =======  =====================================================
+
+Each side has ``fingers`` devices of ``w / fingers`` (0.5 um in sw1), placed in
+ABBA order (P N N P P N N P for four fingers), with one dummy device at each
+end whose terminals are all on B. Metal2 lines for S, DP and DN run below the
+devices, and lines for GP and GN run above. A ptap ring around the pair is the
+bulk B. The hv flavour adds ThickGateOx over the cell.
+
+Each source and drain strip is 0.26 um of Metal1 and carries the segment
+current divided by ``fingers``. The ``SwitchPair`` class takes that current as
+``current_ma``, 0.826 mA by default (one eight-unit segment), sizes the lower
+Metal2 lines from it (0.5 um in sw1), and refuses more than 0.26 mA a finger.
+``switch_pair()`` and the command leave it at the default. The ports are
+listed below.
+
+====  ======  =========================  ==========================
+Port  Layer   Place                      Function
+====  ======  =========================  ==========================
+DP    Metal2  below the devices          drain of the P side
+DN    Metal2  below the devices          drain of the N side
+GP    Metal2  above the devices          gate of the P side
+GN    Metal2  above the devices          gate of the N side
+S     Metal2  below the devices          common source
+B     Metal1  bottom side of the ring    bulk and dummy devices
+====  ======  =========================  ==========================
+
+3 Guard ring and the enclosure check
+====================================
+
+The guard ring is a closed ring of Activ, implant, contacts and Metal1. The
+ring cell rings a one-finger 1 um / 0.13 um transistor whose bulk is the ring
+net. The device gives LVS and the enclosure check something to find in the
+cell. The ring and its device are listed below.
+
+====  ===  ============  ===============================
+Kind  Net  Device        Layers of the ring
+====  ===  ============  ===============================
+ptap  VSS  sg13_lv_nmos  Activ, pSD, Cont, Metal1
+ntap  VDD  sg13_lv_pmos  Activ, nSD, NWell, Cont, Metal1
+====  ===  ============  ===============================
+
+The ring is 0.8 um wide by default (at least 0.46 um). Its spacing is 1.0 um
+by default (at least 0.3 um), and the device cell is placed 1.5 um further in,
+which puts the device Activ 2.5 um from the ptap ring of the default cell. The
+ports are D, G and S on Metal1 at the device and the ring net on Metal1 along
+the bottom side.
+
+Extraction does not see a missing ring, so the library has its own enclosure
+check. It reads the GDS with klayout.db and, for each cell named, takes the
+device Activ (Activ under GatPoly) of the cell and of the cells below it. A
+ptap ring is tap Activ in pSD outside NWell, and an ntap ring is tap Activ in
+NWell outside pSD. The check fails a cell when:
+
+* the cell is not in the GDS or holds no device Activ,
+* no closed ring of the required kind encloses all device Activ, which covers a
+  missing ring, a ring with a gap and a ring of the wrong kind,
+* the ring carries no Cont or its Metal1 is not closed,
+* device Activ is closer to the ring than the spacing, by default the Activ
+  space rule Act.b (0.21 um).
+
+A missing or unreadable GDS fails the whole run. The command is below. It exits
+with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
+
+   python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] [--kind ptap|ntap] [--spacing UM]
+
+On the views that the sign-off of section 5 read, this command reports a space
+of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
+
+4 Commands and bad input
+========================
+
+Each primitive has a command that writes its four views into the folder given
+with ``-o``. The commands and their options are listed below, with the
+defaults of sections 1 to 3.
+
+===========================  ====================================================
+Command                      Options
+===========================  ====================================================
+``pocsteer prim unitarray``  --units --pattern --dummies --ring --groups --w --l
+                             --fingers --name -o
+``pocsteer prim swpair``     --w --l --fingers --flavour --name -o
+``pocsteer prim ring``       --kind --width --spacing --name -o
+===========================  ====================================================
+
+Lengths take a suffix (2u, 0.13u) or a plain number in um, and ``--groups``
+takes counts with commas (8,8,8,4,2,1). The cell name (``--name``) defaults to
+cs and the unit count for the array (cs31), sw1 for the switch pair and ring
+for the ring. ``pocsteer --kit`` names the PDK, and only
+ihp-sg13g2 is accepted. In Python the same generators are ``unit_array()``,
+``switch_pair()`` and ``ring()`` in ``pocsteer.prims``, with sizes in metres.
+
+Bad input stops the command with exit status 2 and one line that names the
+parameter and the allowed range, for example
+``pocsteer: l: 0.3 um is below the hv minimum of 0.45 um``. Lengths below the
+device minimum, counts below 1, unknown patterns, rings, flavours, kinds and
+kits, cell names that are not identifiers, groups that do not add up to the
+units and groupings that cannot be placed are refused this way. The views are written into a temporary folder
+beside the output folder, which is moved into place at the end. A failed run
+leaves no partial views, and other files in the output folder are kept.
+
+5 Sign-off figures
+==================
+
+The figures in this section come from commit ce8c37c of the project. The
+unit bench drives the gate of cs31 from a fixed 0.8984 V, set for 103.2 uA at
+mos_tt on the schematic netlist. It holds all drains at VDDL - 0.66 V, the
+common-source node below an on switch, and reads the current of D4, the
+one-unit group, on the extracted netlist.
+
+``signoff run signoff/prims.toml`` ends with SIGNOFF OPEN. It is open only
+through the mirror_ratio and load_resistance rows, which belong to the cascode
+mirror and the rppd loads that are not built yet. Its figures for the cells are
+listed below.
+
+====  ====  ================  ====  ===============================  ==================
+Cell  DRC   LVS               PEX   Area                             Wiring capacitance
+====  ====  ================  ====  ===============================  ==================
+cs31  pass  pass, 60 devices  pass  13595 um2 (215.8 um x 63.0 um)   909.6 fF
+sw1   pass  pass, 10 devices  pass  147.73 um2 (16.36 um x 9.03 um)  13.45 fF
+ring  pass  pass, 1 device    pass  61.33 um2 (7.47 um x 8.21 um)    0.43 fF
+====  ====  ================  ====  ===============================  ==================
+
+The same run plants the ring_removed fault, which draws cs31 without its guard
+ring, and the enclosure check catches it.
+
+The unit mismatch is measured at mos_tt by the sign-off run, with 40 samples,
+and by ``signoff sim signoff/prims.toml unit --samples 200 --out
+build/study/unit200 -j 8``. Both are listed below against the limit of at most
+1 % sigma/mean.
+
+============  =======  ==========  ======================  ========
+Run           Samples  Sigma/mean  Unit current            Sigma
+============  =======  ==========  ======================  ========
+Sign-off      40       0.511 %
+Study         200      0.469 %     101.86 uA to 104.47 uA  0.485 uA
+============  =======  ==========  ======================  ========
+
+The 200-sample run is the one that finding R6 asked for (Design review,
+section 2). The plan predicted about 0.5 % (pocsteer architecture,
+section 2.7).
+
+``signoff sim signoff/prims.toml unit --samples 0 --corner mos_tt,mos_ss,mos_ff
+--out build/study/unitcorners`` measures one unit without mismatch at each
+corner, as listed below.
+
+======  =======  ======  ======  ============
+Corner  Process  VDDL    Temp    Unit current
+======  =======  ======  ======  ============
+mos_tt  tt       1.2 V   27 °C   103.23 uA
+mos_ss  ss       1.08 V  125 °C  95.54 uA
+mos_ff  ff       1.32 V  -40 °C  128.1 uA
+======  =======  ======  ======  ============
+
+The gate voltage is fixed in this bench, so the corner spread is that of the
+device alone. In dac5 the bias mirror sets the gate.
+
+``make bench`` times the commands on an 8-core machine, as listed below. A cold
+run starts from an empty device cache and has Magic draw the device cells.
+
+============================  ==========  ==========
+Case                          Cold cache  Warm cache
+============================  ==========  ==========
+cs31                          0.91 s      0.69 s
+sw1                           0.84 s      0.35 s
+127-unit array (8 x 16 core)              0.77 s
+============================  ==========  ==========
+
+The peak memory of the command's process and the Magic runs it waited for was
+about 87 MiB in every case.
+
+6 Not characterised yet
+=======================
+
+No IR-drop figure exists for the source grid of the unit array, because the
+primitives are extracted with capacitance only. There is no matching figure for
+sw1, and no bench measures sw1 or ring. The row pattern exists only for
+comparison and has had no characterisation run.
