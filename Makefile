@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 OUT     ?= build/prims
 POCSTEER = $(PYTHON) -m pocsteer.cli
 
-.PHONY: all install prims drc lvs pex signoff look test bench clean
+.PHONY: all install prims enclosure drc lvs pex signoff look test bench clean
 
 all: signoff
 
@@ -31,6 +31,18 @@ prims: install
 	$(POCSTEER) prim unitarray --units 31 --pattern centroid --dummies 1 --ring ptap -o $(OUT)/cs31
 	$(POCSTEER) prim swpair --w 2u --l 0.13u --fingers 4 -o $(OUT)/sw1
 	$(POCSTEER) prim ring --kind ptap -o $(OUT)/ring
+	$(POCSTEER) prim unitarray --units 31 --groups 8,8,8,4,2,1 --name cs31seg -o $(OUT)/cs31seg
+	$(POCSTEER) prim unitarray --units 127 -o $(OUT)/cs127
+	$(POCSTEER) prim swpair --w 4u --l 0.45u --fingers 4 --flavour hv --name sw1hv -o $(OUT)/sw1hv
+	$(POCSTEER) prim ring --kind ntap --name ringn -o $(OUT)/ringn
+
+# Every ringed layout goes through the enclosure check, because extraction
+# does not see a missing ring.
+enclosure: prims
+	for cell in cs31 sw1 ring cs31seg cs127 sw1hv; do \
+	  $(PYTHON) -m pocsteer.checks.enclosure $(OUT)/$$cell/$$cell.gds $$cell || exit 1; \
+	done
+	$(PYTHON) -m pocsteer.checks.enclosure $(OUT)/ringn/ringn.gds ringn --kind ntap
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -80,11 +80,14 @@ def centroid(rows, cols, groups):
     spare = len(half) - reserved
 
     # odd units beside a dummy, nearest pairs first
+    # The smallest odd group takes the nearest pair, because a leftover unit moves
+    # a small group's centroid the most.
     nearest = sorted(half, key=lambda site: ((2 * site[0] - rows + 1) ** 2 + (2 * site[1] - cols + 1) ** 2, site))
+    if len(odd) > spare:
+        index = odd[spare]
+        raise PlacementError(f"{_label(index, groups[index])} has no spare pair of sites for its odd unit on a {core}")
     taken = set()
-    for index in odd:
-        if len(taken) == spare:
-            raise PlacementError(f"{_label(index, groups[index])} has no spare pair of sites for its odd unit on a {core}")
+    for index in sorted(odd, key=lambda index: (groups[index], index)):
         row, col = nearest[len(taken)]
         taken.add((row, col))
         grid[row][col] = index

@@ -134,11 +134,17 @@ def test_centroid_builds_three_odd_groups(units, groups):
     place(units, groups)
 
 
-@pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_odd_leftovers "
-                   "the third odd group's leftover unit lands over one site pitch off the centre and place does not refuse it")
 @pytest.mark.parametrize("units, groups", THREE_ODD)
 def test_centroid_keeps_three_odd_groups_within_one_pitch(units, groups):
     _, _, grid = place(units, groups)
+    check_centroids(grid, groups)
+
+
+@pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_odd_leftovers "
+                   "a third one-unit group lands over one site pitch off the centre and place does not refuse it")
+def test_centroid_keeps_three_single_groups_within_one_pitch():
+    groups = [1, 1, 1, 6]
+    _, _, grid = place(9, groups)
     check_centroids(grid, groups)
 
 
