@@ -58,7 +58,7 @@ ifeq ($(CORNER),)
 	signoff run signoff/$(BLOCK).toml
 else
 	mkdir -p build/look
-	for bench in $$(sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/$(BLOCK).toml | tail -n +2); do \
+	for bench in $$($(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/$(BLOCK).toml', 'rb')).get('bench', [])))"); do \
 	  signoff sim signoff/$(BLOCK).toml $$bench --corner $(CORNER) --out build/look/$$bench-$(CORNER) || exit 1; \
 	done
 endif

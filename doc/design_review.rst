@@ -130,8 +130,9 @@ marked not built yet has no covering test or run until its step lands.
      - The unit is 48 um x 2 um, about 0.5 %, at the same W/L and headroom,
        and the unit bench biases it from an ideal gate voltage (2.7).
      - prims sign-off row unit_mismatch, 40 samples, with the
-       48 um x 2 um unit
-     - 1 (no 200-seed unit run yet)
+       48 um x 2 um unit, and the 200-sample unit run of the primitives
+       datasheet (section 5)
+     - 1
    * - R7
      - The headroom table left out body effect. At mos_ss an idle switch
        drain reaches 1.57 V with VCAS = 2.0 V, and a diode-stack VCAS spreads
