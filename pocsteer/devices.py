@@ -1,5 +1,5 @@
 # ============================================================================
-# devices.py    transistor cells from Magic's SG13G2 generators
+# devices.py    transistor cells from Magic or the SG13_dev PCells
 # ============================================================================
 
 import hashlib
@@ -8,6 +8,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+import warnings
 from pathlib import Path
 
 import klayout.db as db
@@ -21,7 +22,26 @@ MODELS = {
     ("pmos", "hv"): "sg13_hv_pmos",
 }
 
-MAGIC_TIMEOUT = 120
+PCELLS = {
+    "sg13_lv_nmos": "nmos",
+    "sg13_hv_nmos": "nmosHV",
+    "sg13_lv_pmos": "pmos",
+    "sg13_hv_pmos": "pmosHV",
+}
+
+# Layers kept from a PCell. Its pin, TEXT, HeatTrans and Substrate shapes are
+# annotations that Magic does not write, so they are left out.
+PCELL_LAYERS = ["Activ", "GatPoly", "Cont", "nSD", "Metal1", "pSD", "NWell", "ThickGateOx"]
+
+# ThickGateOx enclosure of Activ (TGO.a, 0.27) and of the gate (TGO.c, 0.34), um
+THICK_OXIDE_ENCLOSURE = 0.34
+
+# GatPoly minimum area (Gat.e), um2
+GATPOLY_MIN_AREA = 0.09
+
+MAGIC_TIMEOUT   = 120
+KLAYOUT_TIMEOUT = 120
+PCELL_SCRIPT    = Path(__file__).with_name("pcell_device.py")
 
 
 class DeviceError(RuntimeError):
@@ -38,15 +58,23 @@ def cache_dir():
 
 
 class Device:
-    """A transistor cell read back from Magic, with its terminals by name."""
+    """A transistor cell read back from its GDS, with its terminals by name.
 
-    def __init__(self, model, w, l, ng, gds, cell_name):
+    source names the generator that drew the cell: "magic" for Magic's
+    sg13g2 device generator, "pcell" for the kit's SG13_dev PCell. A PCell
+    device has no gate contact, no gate pad and no labels, so its gates end
+    in bare GatPoly and terminals() refuses it. Its source and drain strips
+    are found by strips() as for a Magic device.
+    """
+
+    def __init__(self, model, w, l, ng, gds, cell_name, source="magic"):
         self.model = model
         self.w = w
         self.l = l
         self.ng = ng
         self.gds = Path(gds)
         self.cell_name = cell_name
+        self.source = source
 
     def load_into(self, layout):
         """Copy the device cell into another layout and return the new cell."""
@@ -82,23 +110,56 @@ class Device:
         return sorted(found)
 
     def terminals(self):
-        """Label name to position in um, as Magic wrote them on Metal1."""
+        """Terminal name to position in um.
+
+        A Magic device is read from the labels that Magic wrote on Metal1.
+        A cell without labels gives its gate pads, found as Metal1 over a
+        contact on GatPoly outside Activ and named G, or G0, G1 and so on
+        from the left. A cell with neither has no terminal to wire to.
+        """
         layout = db.Layout()
         layout.read(str(self.gds))
         cell = layout.cell(self.cell_name)
         text_layer = layout.find_layer(*kit.LAYERS["Metal1.text"])
         found = {}
-        if text_layer is None:
+        if text_layer is not None:
+            for shape in cell.shapes(text_layer).each():
+                if shape.is_text():
+                    text = shape.dtext
+                    found[text.string] = (text.x, text.y)
+        if found:
             return found
-        for shape in cell.shapes(text_layer).each():
-            if shape.is_text():
-                text = shape.dtext
-                found[text.string] = (text.x, text.y)
-        return found
+
+        pads = _gate_pads(layout, cell)
+        if not pads:
+            raise DeviceError(f"{self.cell_name} ({self.source}) has no gate pad on Metal1, "
+                              "its gates must be contacted by the caller")
+        if len(pads) == 1:
+            return {"G": pads[0]}
+        return {f"G{index}": xy for index, xy in enumerate(pads)}
 
 
-def _key(model, w, l, ng, options):
-    text = json.dumps([model, round(w, 4), round(l, 4), ng, sorted(options.items())])
+def _region(layout, cell, name):
+    index = layout.find_layer(*kit.LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _gate_pads(layout, cell):
+    # Pads are told apart by their GatPoly finger, because padded Metal1 pads
+    # on short gates touch their neighbours.
+    poly = _region(layout, cell, "GatPoly")
+    contacts = ((_region(layout, cell, "Cont") & poly) - _region(layout, cell, "Activ")) & _region(layout, cell, "Metal1")
+    pads = []
+    for finger in poly.interacting(contacts).each():
+        centre = (contacts & db.Region(finger)).bbox().to_dtype(layout.dbu).center()
+        pads.append((centre.x, centre.y))
+    return sorted(pads)
+
+
+def _key(source, model, w, l, ng, options):
+    text = json.dumps([source, model, round(w, 4), round(l, 4), ng, sorted(options.items())])
     return hashlib.sha1(text.encode()).hexdigest()[:12]
 
 
@@ -125,17 +186,39 @@ def mos(model, w, l, ng=1, **options):
 
     w is the total width in um, l the length in um, ng the finger count.
     Options go to Magic's generator (topc, botc, viasrc, viadrn, viagate).
+
+    Where Magic is missing, fails or draws nothing, the cell comes from the
+    kit's SG13_dev PCell and a RuntimeWarning names the Magic failure. The
+    PCell takes none of the options and draws no gate contact, so the
+    returned Device has source "pcell" and terminals() refuses it.
     """
     _check(model, w, l, ng)
     settings = {"topc": 1, "botc": 0, "viasrc": 0, "viadrn": 0, "viagate": 0}
     settings.update(options)
-    key = _key(model, w, l, ng, settings)
-    name = f"{model}_{key}"
     folder = cache_dir()
+
+    # Magic first
+    name = f"{model}_{_key('magic', model, w, l, ng, settings)}"
+    gds = folder / f"{name}.gds"
+    try:
+        if not gds.exists():
+            _generate(model, w, l, ng, settings, name, gds)
+        return Device(model, w, l, ng, gds, name, "magic")
+    except DeviceError as error:
+        magic_failure = error
+
+    # SG13_dev PCell
+    name = f"{model}_{_key('pcell', model, w, l, ng, {})}"
     gds = folder / f"{name}.gds"
     if not gds.exists():
-        _generate(model, w, l, ng, settings, name, gds)
-    return Device(model, w, l, ng, gds, name)
+        try:
+            _generate_pcell(model, w, l, ng, name, gds)
+        except DeviceError as pcell_failure:
+            raise DeviceError(f"no generator made {model} w={w} l={l} ng={ng}\n"
+                              f"magic: {magic_failure}\n"
+                              f"klayout SG13_dev PCell: {pcell_failure}") from pcell_failure
+    warnings.warn(f"{name} comes from the SG13_dev PCell, because {magic_failure}", RuntimeWarning, stacklevel=2)
+    return Device(model, w, l, ng, gds, name, "pcell")
 
 
 # ---------------------------------------------------------------------------
@@ -162,16 +245,18 @@ def _generate(model, w, l, ng, settings, name, gds):
             f"gds write {work / 'out.gds'}\n"
             "quit -noprompt\n"
         )
-        run = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
-            cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
-        )
+        try:
+            run = subprocess.run(
+                [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
+                cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
+            )
+        except (OSError, subprocess.TimeoutExpired, kit.KitError) as error:
+            raise DeviceError(f"magic failed for {model} w={w} l={l} ng={ng}: {error}") from error
         out = work / "out.gds"
         if run.returncode != 0 or not out.exists():
             raise DeviceError(f"magic failed for {model} w={w} l={l} ng={ng}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
 
-        layout = db.Layout()
-        layout.read(str(out))
+        layout = _read(out, f"magic for {model} w={w} l={l} ng={ng}")
         top = layout.cell(f"{name}_top")
         if top is None or top.bbox().empty():
             raise DeviceError(f"magic drew nothing for {model} w={w} l={l} ng={ng}")
@@ -184,19 +269,142 @@ def _generate(model, w, l, ng, settings, name, gds):
         partial.replace(gds)
 
 
-def _pad_metal1(layout, cell):
-    # Magic's gate pads on short fingers are smaller than the Metal1 minimum
-    # area (M1.d), so each small pad grows along x until it meets the rule.
-    layer = layout.layer(*kit.LAYERS["Metal1"])
+def _read(path, writer):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DeviceError(f"{writer} wrote an unreadable GDS: {error}") from error
+    return layout
+
+
+def _pad_metal1(layout, cell, axis="x"):
+    # Gate pads and short strips can be smaller than the Metal1 minimum area
+    # (M1.d), so each small shape grows along the axis until it meets the
+    # rule. Magic's gate pads grow along x.
+    _grow_to_area(layout, cell, "Metal1", kit.RULES["M1.d"], axis)
+
+
+def _grow_to_area(layout, cell, name, area, axis):
+    layer = layout.layer(*kit.LAYERS[name])
     dbu = layout.dbu
-    need = kit.RULES["M1.d"] / dbu / dbu
+    need = area / dbu / dbu
+    step = int(round(kit.GRID / dbu))
     shapes = cell.shapes(layer)
     for shape in list(shapes.each()):
         box = shape.bbox()
-        area = box.width() * box.height()
-        if area >= need:
+        if box.width() * box.height() >= need:
             continue
-        grow = int(-(-need // box.height())) - box.width()
-        step = int(round(kit.GRID / dbu))
-        grow = -(-grow // (2 * step)) * step
-        shapes.insert(box.enlarged(grow, 0))
+        if axis == "x":
+            grow = int(-(-need // box.height())) - box.width()
+            grow = -(-grow // (2 * step)) * step
+            shapes.insert(box.enlarged(grow, 0))
+        else:
+            grow = int(-(-need // box.width())) - box.height()
+            grow = -(-grow // (2 * step)) * step
+            shapes.insert(box.enlarged(0, grow))
+
+
+# ---------------------------------------------------------------------------
+# SG13_dev PCell run
+# ---------------------------------------------------------------------------
+
+
+def _generate_pcell(model, w, l, ng, name, gds):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise DeviceError("klayout is not on PATH")
+    try:
+        klayout_path = kit.klayout_path()
+    except kit.KitError as error:
+        raise DeviceError(str(error)) from error
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    finger = kit.snap(w / ng)
+    length = kit.snap(l)
+
+    with tempfile.TemporaryDirectory(prefix="pocsteer-pcell-") as work:
+        work = Path(work)
+        out = work / "out.gds"
+
+        # KLAYOUT_HOME points at the scratch folder to keep a user's own
+        # macros and settings out of the run.
+        environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(work))
+        command = [klayout, "-zz", "-r", str(PCELL_SCRIPT),
+                   "-rd", f"pcell={PCELLS[model]}",
+                   "-rd", f"w={round(finger * ng, 4)}u",
+                   "-rd", f"l={length}u",
+                   "-rd", f"ng={ng}",
+                   "-rd", f"out={out}"]
+        try:
+            run = subprocess.run(command, cwd=work, env=environment, capture_output=True,
+                                 text=True, timeout=KLAYOUT_TIMEOUT)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise DeviceError(f"klayout failed for {model} w={w} l={l} ng={ng}: {error}") from error
+        if run.returncode != 0 or not out.exists():
+            raise DeviceError(f"klayout failed for {model} w={w} l={l} ng={ng}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+        source = _read(out, f"klayout for {model} w={w} l={l} ng={ng}")
+        top = source.cell("device")
+        if top is None or top.bbox().empty():
+            raise DeviceError(f"the SG13_dev PCell drew nothing for {model} w={w} l={l} ng={ng}")
+
+    # Device layers, merged
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    cell = layout.create_cell(name)
+    for layer_name in PCELL_LAYERS:
+        index = source.find_layer(*kit.LAYERS[layer_name])
+        if index is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        if not region.is_empty():
+            cell.shapes(layout.layer(*kit.LAYERS[layer_name])).insert(region)
+
+    _check_pcell(layout, cell, model, finger, length, ng)
+    _cover_thick_oxide(layout, cell, model)
+
+    # The PCell draws no gate pad, so every small Metal1 shape is a source or
+    # drain strip and grows along y, where nothing else is drawn.
+    _pad_metal1(layout, cell, axis="y")
+
+    # Gate poly on a finger under 0.3 um is below the GatPoly minimum area
+    # (Gat.e), so it grows along the finger, away from Activ.
+    _grow_to_area(layout, cell, "GatPoly", GATPOLY_MIN_AREA, "y")
+
+    partial = gds.with_suffix(".part.gds")
+    layout.write(str(partial), db.SaveLayoutOptions())
+    partial.replace(gds)
+
+
+def _check_pcell(layout, cell, model, finger, length, ng):
+    # The PCells clamp a size under their own minimum without an error, so
+    # every gate is measured against the request.
+    dbu = layout.dbu
+    activ = _region(layout, cell, "Activ")
+    gates = _region(layout, cell, "GatPoly") & activ
+    if gates.count() != ng:
+        raise DeviceError(f"the SG13_dev PCell drew {gates.count()} gates for {model}, not {ng}")
+    for gate in gates.each():
+        box = gate.bbox()
+        if box.width() != round(length / dbu) or box.height() != round(finger / dbu):
+            drawn = box.to_dtype(dbu)
+            raise DeviceError(f"the SG13_dev PCell drew a {model} gate of w={drawn.height():.3f} l={drawn.width():.3f} um, "
+                              f"not w={finger} l={length} um")
+
+    # A strip without contacts is the PCell's failure on an off-grid finger
+    contacts = _region(layout, cell, "Cont") & activ
+    strips = _region(layout, cell, "Metal1").interacting(contacts).count()
+    if strips != ng + 1:
+        raise DeviceError(f"the SG13_dev PCell contacted {strips} of the {ng + 1} strips of {model}")
+
+
+def _cover_thick_oxide(layout, cell, model):
+    # A device wholly outside ThickGateOx is a legal thin device that LVS
+    # refuses as an hv device, so ThickGateOx is added where Activ lacks it.
+    if "_hv_" not in model:
+        return
+    activ = _region(layout, cell, "Activ")
+    if (activ - _region(layout, cell, "ThickGateOx")).is_empty():
+        return
+    margin = int(round(THICK_OXIDE_ENCLOSURE / layout.dbu))
+    cell.shapes(layout.layer(*kit.LAYERS["ThickGateOx"])).insert(activ.bbox().enlarged(margin, margin))

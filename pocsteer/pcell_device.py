@@ -1,0 +1,30 @@
+# ============================================================================
+# pcell_device.py    SG13_dev transistor PCell written to GDS
+# ============================================================================
+
+# Run as `klayout -zz -r pcell_device.py` with -rd pcell, w, l, ng and out.
+# KLayout defines those names as strings before the script starts.
+
+import sys
+
+import pya
+
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    print("SG13_dev is not loaded, KLAYOUT_PATH must hold the kit's klayout folder", file=sys.stderr)
+    sys.exit(2)
+if library.layout().pcell_declaration(pcell) is None:
+    print(f"SG13_dev has no PCell {pcell}", file=sys.stderr)
+    sys.exit(2)
+
+# The PCells take their sizes as strings with a unit, such as '2u'
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("device")
+device = layout.create_cell(pcell, "SG13_dev", {"w": w, "l": l, "ng": ng})
+if device is None:
+    print(f"SG13_dev refused {pcell} w={w} l={l} ng={ng}", file=sys.stderr)
+    sys.exit(2)
+top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write(out)
