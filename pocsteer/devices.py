@@ -101,12 +101,16 @@ class Device:
         layout = db.Layout()
         layout.read(str(self.gds))
         cell = layout.cell(self.cell_name)
-        region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"]))).merged()
+        def region(name):
+            return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+
+        # A strip is Metal1 over a contact on diffusion, away from the gates
+        diffusion = region("Activ") - region("GatPoly")
+        contacts = region("Cont") & diffusion
         found = []
-        for polygon in region.each():
+        for polygon in region("Metal1").interacting(contacts).each():
             box = polygon.bbox().to_dtype(layout.dbu)
-            if box.height() > box.width():
-                found.append((box.center().x, box.center().y))
+            found.append((box.center().x, box.center().y))
         return sorted(found)
 
     def terminals(self):
@@ -285,24 +289,44 @@ def _pad_metal1(layout, cell, axis="x"):
     _grow_to_area(layout, cell, "Metal1", kit.RULES["M1.d"], axis)
 
 
+SPACE = {"Metal1": kit.RULES["M1.b"], "GatPoly": kit.RULES["Gat.b"]}
+
+
 def _grow_to_area(layout, cell, name, area, axis):
+    # A small shape grows along the given axis, or along the other one where
+    # that would bring it too close to a neighbour, so that short strips of
+    # one device never merge into a source-drain short.
     layer = layout.layer(*kit.LAYERS[name])
     dbu = layout.dbu
     need = area / dbu / dbu
     step = int(round(kit.GRID / dbu))
+    space = int(round(SPACE[name] / dbu))
     shapes = cell.shapes(layer)
     for shape in list(shapes.each()):
         box = shape.bbox()
         if box.width() * box.height() >= need:
             continue
-        if axis == "x":
-            grow = int(-(-need // box.height())) - box.width()
-            grow = -(-grow // (2 * step)) * step
-            shapes.insert(box.enlarged(grow, 0))
+        others = db.Region(shapes) - db.Region(box)
+        grow_x = -(-(int(-(-need // box.height())) - box.width()) // step) * step
+        grow_y = -(-(int(-(-need // box.width())) - box.height()) // step) * step
+        half_x = -(-grow_x // (2 * step)) * step
+        half_y = -(-grow_y // (2 * step)) * step
+        both_x = db.Box(box.left - half_x, box.bottom, box.right + half_x, box.top)
+        both_y = db.Box(box.left, box.bottom - half_y, box.right, box.top + half_y)
+        one_sided = [db.Box(box.left, box.bottom, box.right, box.top + grow_y),
+                     db.Box(box.left, box.bottom - grow_y, box.right, box.top),
+                     db.Box(box.left, box.bottom, box.right + grow_x, box.top),
+                     db.Box(box.left - grow_x, box.bottom, box.right, box.top)]
+        candidates = ([both_x, both_y] if axis == "x" else [both_y, both_x]) + one_sided
+        touching = others.interacting(db.Region(box))
+        for grown in candidates:
+            near = others.interacting(db.Region(grown.enlarged(space - 1, space - 1))) - touching
+            if near.is_empty():
+                shapes.insert(grown)
+                break
         else:
-            grow = int(-(-need // box.width())) - box.height()
-            grow = -(-grow // (2 * step)) * step
-            shapes.insert(box.enlarged(0, grow))
+            raise DeviceError(f"{name}: a shape at {box.to_dtype(dbu)} cannot grow to the minimum area without "
+                              f"coming within {SPACE[name]} um of a neighbour")
 
 
 # ---------------------------------------------------------------------------

@@ -39,14 +39,6 @@ REFUSALS = [
 ]
 
 
-@pytest.fixture
-def home(tmp_path, monkeypatch):
-    folder = tmp_path / "home"
-    folder.mkdir()
-    monkeypatch.setenv("HOME", str(folder))
-    return folder
-
-
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------

@@ -360,3 +360,10 @@ def test_refused(cache, model, w, l, ng, message):
 def test_limits_taken(cache, magic_missing):
     assert pcell("sg13_lv_nmos", 0.15, 0.13, 1).source == "pcell"
     assert pcell("sg13_hv_nmos", 0.3, 0.45, 1).source == "pcell"
+
+
+def test_short_fingers_keep_their_strips_apart(cache):
+    device = devices.mos("sg13_lv_nmos", 0.3, 0.13, 2)
+    assert device.source == "magic"
+    assert len(device.strips()) == 3
+    assert sorted(name for name in device.terminals() if name.startswith("G")) == ["G0", "G1"]

@@ -9,14 +9,6 @@ import pytest
 from pocsteer.schematic import Schematic, SchematicError, check_netlist, netlist, trim_netlist
 
 
-@pytest.fixture
-def home(tmp_path, monkeypatch):
-    folder = tmp_path / "home"
-    folder.mkdir()
-    monkeypatch.setenv("HOME", str(folder))
-    return folder
-
-
 def subckt(path):
     lines = path.read_text().splitlines()
     block = lines[[line.startswith(".subckt ") for line in lines].index(True):]

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import devices, kit
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_length, check_name, check_positive
+from .base import Primitive, ParameterError, check_finger, check_length, check_name, check_positive
 from .ring import draw_ring
 
 FLAVOURS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
@@ -40,11 +40,7 @@ class SwitchPair(Primitive):
             raise ParameterError(f"flavour: {self.flavour!r} is not one of {', '.join(FLAVOURS)}")
         check_positive("fingers", self.fingers, 1)
         check_length("l", self.l, self.flavour)
-        finger = self.w / self.fingers
-        if finger < kit.WMIN - 1e-9:
-            raise ParameterError(f"w: {self.w} um over {self.fingers} fingers gives {finger:.3f} um a finger, below {kit.WMIN} um")
-        if finger < 0.3 and abs(round(finger / 0.01) * 0.01 - finger) > 1e-6:
-            raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+        check_finger(self.w, self.fingers)
         if self.current_ma <= 0:
             raise ParameterError(f"current: {self.current_ma} mA must be above 0")
         if self.current_ma / self.fingers > STRIP * kit.CURRENT_MA_PER_UM["Metal1"]:

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import devices, kit, placement
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_length, check_name, check_positive
+from .base import Primitive, ParameterError, check_finger, check_length, check_name, check_positive
 from .ring import draw_ring
 
 UNIT_CURRENT_MA = 3.2 / 31
@@ -54,11 +54,7 @@ class UnitArray(Primitive):
             raise ParameterError(f"pattern: {self.pattern!r} is not one of {', '.join(placement.PATTERNS)}")
         check_positive("fingers", self.fingers, 1)
         check_length("l", self.l, "hv")
-        finger = self.w / self.fingers
-        if finger < kit.WMIN - 1e-9:
-            raise ParameterError(f"w: {self.w} um over {self.fingers} fingers gives {finger:.3f} um, below {kit.WMIN} um a finger")
-        if finger < 0.3 and abs(round(finger / 0.01) * 0.01 - finger) > 1e-6:
-            raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+        check_finger(self.w, self.fingers)
         groups = tuple(self.groups) if self.groups else tuple(placement.default_groups(self.units))
         if any(group < 1 for group in groups) or sum(groups) != self.units:
             raise ParameterError(f"groups: {list(groups)} must be counts of 1 or more adding up to units = {self.units}")
