@@ -131,7 +131,7 @@ marked not built yet has no covering test or run until its step lands.
        and the unit bench biases it from an ideal gate voltage (2.7).
      - prims sign-off row unit_mismatch, 40 samples, with the
        48 um x 2 um unit, and the 200-sample unit run of the primitives
-       datasheet (section 5)
+       datasheet (section 6)
      - 1
    * - R7
      - The headroom table left out body effect. At mos_ss an idle switch

@@ -10,7 +10,7 @@ schematic. Three primitives are built. The unit current-source array holds the
 current sources of a converter, the differential switch pair steers one
 segment of them, and the guard ring draws the ptap or ntap ring that the other
 two use as well. An enclosure check finds a missing ring. The default cells
-cs31, sw1 and ring are signed off by the prims configuration (section 5).
+cs31, sw1 and ring are signed off by the prims configuration (section 6).
 
 1 Unit current-source array
 ===========================
@@ -200,7 +200,7 @@ with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
 
    python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] [--kind ptap|ntap] [--spacing UM]
 
-On the views that the sign-off of section 5 read, this command reports a space
+On the views that the sign-off of section 6 read, this command reports a space
 of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
 
 4 Commands and bad input
@@ -235,30 +235,54 @@ units and groupings that cannot be placed are refused this way. The views are wr
 beside the output folder, which is moved into place at the end. A failed run
 leaves no partial views, and other files in the output folder are kept.
 
-5 Sign-off figures
+5 Device cells
+==============
+
+Every transistor comes from Magic's device generator of the PDK, run in batch
+mode, and is cached by its parameters under build/devices. Gate pads and short
+strips below the Metal1 minimum area (M1.d) are grown away from their
+neighbours. A finger under 0.3 um must lie on the 10 nm grid, because the
+generators leave other such fingers without contacts.
+
+Where Magic does not load or draws nothing, the device comes from the SG13_dev
+PCell of the PDK, run in ``klayout -zz``, with a warning. The PCell draws no
+gate contact, so the primitives cannot wire such a device and stop with a
+message that says so. The fallback gives a legal device cell for other uses.
+
+6 Sign-off figures
 ==================
 
-The figures in this section come from commit ce8c37c of the project. The
+The figures in this section come from commit dcb9820 of the project. The
 unit bench drives the gate of cs31 from a fixed 0.8984 V, set for 103.2 uA at
-mos_tt on the schematic netlist. It holds all drains at VDDL - 0.66 V, the
-common-source node below an on switch, and reads the current of D4, the
-one-unit group, on the extracted netlist.
+mos_tt by a DC sweep of the schematic netlist in ngspice. It holds all drains
+at VDDL - 0.66 V, the common-source node below an on switch, and reads the
+current of D4, the one-unit group, on the extracted netlist. At mos_tt the
+extracted unit reads 103.23 uA, which agrees with the schematic sweep.
 
 ``signoff run signoff/prims.toml`` ends with SIGNOFF OPEN. It is open only
 through the mirror_ratio and load_resistance rows, which belong to the cascode
-mirror and the rppd loads that are not built yet. Its figures for the cells are
-listed below.
+mirror and the rppd loads that are not built yet. The configuration signs off
+the three default cells and four variants: cs31seg (cs31 grouped 8, 8, 8, 4,
+2, 1 as in dac5), cs127 (127 units), sw1hv (sg13_hv_nmos, 4 um / 0.45 um, four
+fingers) and ringn (the ntap ring). Its figures are listed below.
 
-====  ====  ================  ====  ===============================  ==================
-Cell  DRC   LVS               PEX   Area                             Wiring capacitance
-====  ====  ================  ====  ===============================  ==================
-cs31  pass  pass, 60 devices  pass  13595 um2 (215.8 um x 63.0 um)   909.6 fF
-sw1   pass  pass, 10 devices  pass  147.73 um2 (16.36 um x 9.03 um)  13.45 fF
-ring  pass  pass, 1 device    pass  61.33 um2 (7.47 um x 8.21 um)    0.43 fF
-====  ====  ================  ====  ===============================  ==================
+=======  ============  ====================  ======================  ==================  =========
+Cell     DRC and PEX   LVS                   Size                    Wiring capacitance  Enclosure
+=======  ============  ====================  ======================  ==================  =========
+cs31     pass          60 devices, 7 ports   215.8 um x 63.0 um      909.6 fF            1.500 um
+sw1      pass          10 devices, 6 ports   16.36 um x 9.03 um      13.45 fF            0.600 um
+ring     pass          1 device, 4 ports     7.47 um x 8.21 um       0.43 fF             2.500 um
+cs31seg  pass          60 devices, 8 ports   215.8 um x 64.8 um      946.6 fF            1.500 um
+cs127    pass          180 devices, 9 ports  379.82 um x 101.82 um   3689.2 fF           1.500 um
+sw1hv    pass          10 devices, 6 ports   25.7 um x 10.27 um      16.85 fF            0.870 um
+ringn    pass          1 device, 4 ports     10.65 um x 10.9 um      1.96 fF             3.810 um
+=======  ============  ====================  ======================  ==================  =========
 
-The same run plants the ring_removed fault, which draws cs31 without its guard
-ring, and the enclosure check catches it.
+The enclosure column is the smallest space from device Activ to the ring that
+``make enclosure`` reports. For cs31 it equals the hand calculation, half the
+1.0 um column gap plus the 1.0 um ring spacing. The same sign-off run plants
+the ring_removed fault, which draws cs31 without its guard ring, and the
+enclosure check catches it.
 
 The unit mismatch is measured at mos_tt by the sign-off run, with 40 samples,
 and by ``signoff sim signoff/prims.toml unit --samples 200 --out
@@ -272,8 +296,8 @@ Sign-off      40       0.511 %
 Study         200      0.469 %     101.86 uA to 104.47 uA  0.485 uA
 ============  =======  ==========  ======================  ========
 
-The 200-sample run is the one that finding R6 asked for (Design review,
-section 2). The plan predicted about 0.5 % (pocsteer architecture,
+The 200-sample run is the one that finding R6 asked for (Design review of the
+plan, section 1). The plan predicted about 0.5 % (pocsteer architecture,
 section 2.7).
 
 ``signoff sim signoff/prims.toml unit --samples 0 --corner mos_tt,mos_ss,mos_ff
@@ -291,24 +315,56 @@ mos_ff  ff       1.32 V  -40 °C  128.1 uA
 The gate voltage is fixed in this bench, so the corner spread is that of the
 device alone. In dac5 the bias mirror sets the gate.
 
-``make bench`` times the commands on an 8-core machine, as listed below. A cold
-run starts from an empty device cache and has Magic draw the device cells.
+7 Source grid resistance
+========================
+
+The study configuration signoff/prims_rc.toml extracts cs31 with wire
+resistance, and its groups bench reads the current per unit of every group
+with all drains at the same voltage. The deviation of each group from the mean
+of all 31 units comes from the drop in the source grid. It was run with
+``signoff sim signoff/prims_rc.toml groups --samples 0 --corner
+mos_tt,mos_ss,mos_ff --out build/study/groups_rc``, and the results are listed
+below.
+
+======  ==========  ========  ========  ========  ========  ========
+Corner  Unit of D0  D0        D1        D2        D3        D4
+======  ==========  ========  ========  ========  ========  ========
+mos_tt  102.33 uA   -0.028 %  +0.019 %  +0.034 %  +0.058 %  +0.050 %
+mos_ss  94.80 uA    -0.054 %  +0.036 %  +0.068 %  +0.103 %  +0.097 %
+mos_ff  126.67 uA   -0.029 %  +0.019 %  +0.034 %  +0.061 %  +0.049 %
+======  ==========  ========  ========  ========  ========  ========
+
+The widest spread between groups is 0.157 % at mos_ss. With an overdrive of
+about 0.3 V that is a difference of about 0.24 mV in source voltage, inside the
+1 mV that the plan allows between any two units (pocsteer architecture, section
+2.7). The grid also lowers every unit by about 0.9 % against the schematic,
+which the bias mirror of dac5 will take up. The same bench on the schematic
+(``--schematic``) reads 103.23 uA for every group with no spread, as expected
+without wires.
+
+8 Benchmark
+===========
+
+``make bench`` times the commands on an 8-core machine at commit dcb9820, as
+listed below. A cold run starts from an empty device cache and has Magic draw
+the device cells.
 
 ============================  ==========  ==========
 Case                          Cold cache  Warm cache
 ============================  ==========  ==========
-cs31                          0.91 s      0.69 s
-sw1                           0.84 s      0.35 s
-127-unit array (8 x 16 core)              0.77 s
+cs31                          0.67 s      0.40 s
+sw1                           0.53 s      0.27 s
+127-unit array (8 x 16 core)              0.61 s
 ============================  ==========  ==========
 
 The peak memory of the command's process and the Magic runs it waited for was
-about 87 MiB in every case.
+about 88 MiB in every case.
 
-6 Not characterised yet
+9 Not characterised yet
 =======================
 
-No IR-drop figure exists for the source grid of the unit array, because the
-primitives are extracted with capacitance only. There is no matching figure for
-sw1, and no bench measures sw1 or ring. The row pattern exists only for
-comparison and has had no characterisation run.
+There is no matching figure for sw1, and no bench measures sw1 or ring. The
+row pattern exists only for comparison and has had no characterisation run.
+The centroid pattern refuses groupings with many one-unit groups, such as the
+default grouping of 12 units, because only the pairs nearest the centre hold a
+one-unit group within one site pitch.
