@@ -40,7 +40,8 @@ no partial views.
 
 | Target | Work |
 |---|---|
-| `make prims` | The default primitive cells in build/prims |
+| `make prims` | The default primitive cells and the signed-off variants in build/prims |
+| `make enclosure` | The guard-ring enclosure check on every ringed cell |
 | `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims) |
 | `make signoff` | The whole sign-off of `BLOCK` |
 | `make signoff CORNER=mos_ss` | Every bench at one corner into build/look, a design look and not a sign-off |
@@ -70,6 +71,6 @@ holds rows for parts that are not built yet. That verdict is not a sign-off.
 |---|---|
 | pocsteer/ | The package: kit, devices, drawing, schematic writer, placement, primitives, checks, command |
 | benches/ | ngspice decks run by the sign-off |
-| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| signoff/ | Sign-off configurations, the locked limits and the pending list. prims_rc.toml is a study configuration, run outside CI |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted-fault patches |
 | doc/ | Datasheets and the design review table |
