@@ -239,7 +239,7 @@ def test_no_magic_and_no_klayout(cache, tmp_path, monkeypatch):
 
 
 def test_garbled_klayout_output(cache, tmp_path, monkeypatch):
-    garbled = CASES / "garbled.gds"
+    garbled = CASES / "garbled_layout.txt"
     script = f"#!/bin/sh\nfor last; do :; done\n{shutil.which('cp')} {garbled} \"${{last#out=}}\"\n"
     monkeypatch.setenv("PATH", str(tool_folder(tmp_path, {"klayout": script})))
     with pytest.raises(DeviceError, match="unreadable GDS"):

@@ -209,7 +209,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails():
     with pytest.raises(enclosure.EnclosureError):
-        enclosure.check(CASES / "garbled.gds", ["top"])
+        enclosure.check(CASES / "garbled_layout.txt", ["top"])
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -255,7 +255,7 @@ def test_cli_exit_codes(tmp_path, capsys):
         assert out.splitlines()[-1] == "enclosure: FAIL"
 
     failing = ([str(tmp_path / "absent.gds"), "ringed"],
-               [str(CASES / "garbled.gds"), "ringed"],
+               [str(CASES / "garbled_layout.txt"), "ringed"],
                [path, "nocell"],
                [path, "ringed", "--kind", "nokind"],
                [path, "ringed", "--spacing", "0"],
