@@ -268,7 +268,9 @@ def _generate(model, w, l, ng, settings, name, gds):
         top.name = name
         _pad_metal1(layout, top)
 
-        partial = gds.with_suffix(".part.gds")
+        # Each process writes its own partial file and renames it, so two
+        # builds that make the same device at once never mix their output.
+        partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
         layout.write(str(partial), db.SaveLayoutOptions())
         partial.replace(gds)
 
@@ -395,7 +397,7 @@ def _generate_pcell(model, w, l, ng, name, gds):
     # (Gat.e), so it grows along the finger, away from Activ.
     _grow_to_area(layout, cell, "GatPoly", GATPOLY_MIN_AREA, "y")
 
-    partial = gds.with_suffix(".part.gds")
+    partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
     layout.write(str(partial), db.SaveLayoutOptions())
     partial.replace(gds)
 
