@@ -312,3 +312,28 @@ def test_unknown_kit():
 def test_device_instances(primitive, model, count):
     layout, top = primitive.layout()
     assert sum(1 for instance in top.each_inst() if instance.cell.name.startswith(model)) == count
+
+
+# ---------------------------------------------------------------------------
+# Drain vias
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("groups", [BINARY, SEGMENTED])
+def test_every_unit_has_the_same_drain_vias(groups):
+    layout, top = prims.unit_array(31, groups=groups).layout()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
+
+    height = round((unitarray.DRAIN_BAR[1] - unitarray.DRAIN_BAR[0]) / layout.dbu)
+    bars = [bar for bar in region("Metal2").merged().each() if bar.bbox().height() == height]
+    via1, via2 = region("Via1"), region("Via2")
+    counts = Counter()
+    for bar in bars:
+        inside = db.Region(bar)
+        counts[((via1 & inside).count(), (via2 & inside).count())] += 1
+    assert len(bars) == 31
+    assert len(counts) == 1
+    (first, second), = counts
+    assert first > 0 and second > 0
