@@ -178,10 +178,7 @@ def _check(model, w, l, ng):
     finger = w / ng
     if finger < kit.WMIN - 1e-9:
         raise DeviceError(f"w: a finger of {finger:.3f} um is below the kit minimum of {kit.WMIN} um")
-
-    # The kit's generators leave fingers under 0.3 um without contacts unless
-    # they sit on the 10 nm grid, so such widths are refused here.
-    if finger < 0.3 and abs(round(finger / 0.01) * 0.01 - finger) > 1e-6:
+    if not kit.contacted(finger):
         raise DeviceError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
 
 
@@ -268,11 +265,15 @@ def _generate(model, w, l, ng, settings, name, gds):
         top.name = name
         _pad_metal1(layout, top)
 
-        # Each process writes its own partial file and renames it, so two
-        # builds that make the same device at once never mix their output.
-        partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
-        layout.write(str(partial), db.SaveLayoutOptions())
-        partial.replace(gds)
+        _store(layout, gds)
+
+
+def _store(layout, gds):
+    # Each process writes its own partial file and renames it, so two builds
+    # that make the same device at once never mix their output.
+    partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
+    layout.write(str(partial), db.SaveLayoutOptions())
+    partial.replace(gds)
 
 
 def _read(path, writer):
@@ -397,9 +398,7 @@ def _generate_pcell(model, w, l, ng, name, gds):
     # (Gat.e), so it grows along the finger, away from Activ.
     _grow_to_area(layout, cell, "GatPoly", GATPOLY_MIN_AREA, "y")
 
-    partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
-    layout.write(str(partial), db.SaveLayoutOptions())
-    partial.replace(gds)
+    _store(layout, gds)
 
 
 def _check_pcell(layout, cell, model, finger, length, ng):

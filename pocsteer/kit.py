@@ -121,6 +121,14 @@ def klayout_path(name=NAME):
     return tech_dir(name) / "klayout"
 
 
+def contacted(finger):
+    """Whether the kit's generators contact a finger of this width in um.
+
+    A finger under 0.3 um gets no contacts unless it lies on the 10 nm grid.
+    """
+    return finger >= 0.3 or abs(round(finger / 0.01) * 0.01 - finger) <= 1e-6
+
+
 def snap(value):
     """Round a length in um to the 5 nm grid."""
     return round(round(value / GRID) * GRID, 4)

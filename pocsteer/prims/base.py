@@ -28,10 +28,7 @@ def check_finger(w, fingers):
     finger = w / fingers
     if finger < kit.WMIN - 1e-9:
         raise ParameterError(f"w: {w} um over {fingers} fingers gives {finger:.3f} um a finger, below {kit.WMIN} um")
-
-    # The kit's generators leave a finger under 0.3 um without contacts unless
-    # it sits on the 10 nm grid.
-    if finger < 0.3 and abs(round(finger / 0.01) * 0.01 - finger) > 1e-6:
+    if not kit.contacted(finger):
         raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
 
 
