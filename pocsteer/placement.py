@@ -77,19 +77,24 @@ def centroid(rows, cols, groups):
         reserved += groups[index] // 2
         if reserved > len(half):
             raise PlacementError(f"{_label(index, groups[index])} cannot be placed in point-symmetric pairs on a {core}")
-    spare = len(half) - reserved
 
-    # odd units beside a dummy, nearest pairs first
-    # The smallest odd group takes the nearest pair, because a leftover unit moves
-    # a small group's centroid the most.
-    nearest = sorted(half, key=lambda site: ((2 * site[0] - rows + 1) ** 2 + (2 * site[1] - cols + 1) ** 2, site))
-    if len(odd) > spare:
-        index = odd[spare]
-        raise PlacementError(f"{_label(index, groups[index])} has no spare pair of sites for its odd unit on a {core}")
+    # odd units nearest the centre
+    # The smallest odd group takes the nearest site, because a leftover unit moves a small
+    # group's centroid the most. Two leftovers may share a point-symmetric pair, so the four
+    # sites around the centre hold four one-unit groups.
+    def distance(site):
+        return (2 * site[0] - rows + 1) ** 2 + (2 * site[1] - cols + 1) ** 2
+
+    def pair(site):
+        return site if site[0] < rows // 2 else (rows - 1 - site[0], cols - 1 - site[1])
+
+    nearest = sorted(((row, col) for row in range(rows) for col in range(cols)), key=lambda site: (distance(site), site))
     taken = set()
-    for index in sorted(odd, key=lambda index: (groups[index], index)):
-        row, col = nearest[len(taken)]
-        taken.add((row, col))
+    for place_index, index in enumerate(sorted(odd, key=lambda index: (groups[index], index))):
+        row, col = nearest[place_index]
+        taken.add(pair((row, col)))
+        if reserved + len(taken) > len(half):
+            raise PlacementError(f"{_label(index, groups[index])} has no spare pair of sites for its odd unit on a {core}")
         grid[row][col] = index
     reserved += len(taken)
 
@@ -138,7 +143,10 @@ def place(units, groups=None, pattern="centroid"):
     if sum(groups) != units:
         raise PlacementError(f"groups must add up to units ({units}), got {sum(groups)}")
     rows, cols = core_shape(units)
-    return rows, cols, PATTERNS[pattern](rows, cols, groups)
+    grid = PATTERNS[pattern](rows, cols, groups)
+    if pattern == "centroid":
+        check_centroids(grid, groups)
+    return rows, cols, grid
 
 
 # ---------------------------------------------------------------------------

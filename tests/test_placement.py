@@ -79,31 +79,45 @@ def test_centroid_spreads_largest_group():
     assert {c for _, c in sites} == set(range(cols))
 
 
+@pytest.mark.parametrize("groups", [[9, 9, 9, 4], [4, 9, 9, 9], [9, 9, 9, 3, 1], [1, 3, 9, 9, 9], [1, 1, 1, 1]],
+                         ids=str)
+def test_centroid_shares_pairs_between_leftovers(groups):
+    # Leftover units fill both sites of the pairs around the centre, so these
+    # fit where one pair a leftover would overflow the core.
+    units = sum(groups)
+    rows, cols, grid = place(units, groups)
+    check_centroids(grid, groups)
+    assert sum(entry is None for line in grid for entry in line) == rows * cols - units
+
+
 def test_centroid_refuses_even_group_left_short():
-    # three odd leftovers take three pairs, so 13 pairs remain for 14
-    with pytest.raises(PlacementError, match=r"group 3 \(4 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
-        place(31, [9, 9, 9, 4])
+    # seven leftovers touch five pairs, so eleven pairs remain for twelve
+    with pytest.raises(PlacementError, match=r"group 7 \(24 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        place(31, [1, 1, 1, 1, 1, 1, 1, 24])
 
 
 def test_centroid_refuses_even_group_left_short_when_listed_first():
     # odd groups reserve their pairs first, so the shortage falls on the even group
-    with pytest.raises(PlacementError, match=r"group 0 \(4 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
-        place(31, [4, 9, 9, 9])
-
-
-def test_centroid_refuses_leftover_without_spare_pair():
-    with pytest.raises(PlacementError, match=r"group 2 \(1 unit\) has no spare pair"):
-        place(4, [1, 1, 1, 1])
+    with pytest.raises(PlacementError, match=r"group 0 \(24 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        place(31, [24, 1, 1, 1, 1, 1, 1, 1])
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([9, 9, 9, 3, 1], r"group 3 \(3 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
-    ([1, 3, 9, 9, 9], r"group 3 \(9 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+    ([25, 1, 1, 1, 1, 1, 1], r"group 0 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+    ([1, 1, 1, 1, 1, 1, 25], r"group 6 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
 ])
 def test_centroid_refuses_odd_groups_past_spare_pairs(groups, message):
-    # 13 pairs leave 3 spare pairs for 5 leftover units
+    # twelve pairs and the five pairs that six single units touch leave no pair
+    # for the last leftover
     with pytest.raises(PlacementError, match=message):
         place(31, groups)
+
+
+@pytest.mark.parametrize("groups", [[1] * 6, [2, 1, 1, 1, 1, 1]], ids=str)
+def test_place_refuses_a_single_unit_past_one_pitch(groups):
+    # Only four sites lie within one pitch of the centre
+    with pytest.raises(PlacementError, match=r"\(1 unit\) has its centroid more than one site pitch off"):
+        place(sum(groups), groups)
 
 
 def test_centroid_refuses_odd_group_past_core():
@@ -140,8 +154,6 @@ def test_centroid_keeps_three_odd_groups_within_one_pitch(units, groups):
     check_centroids(grid, groups)
 
 
-@pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_odd_leftovers "
-                   "a third one-unit group lands over one site pitch off the centre and place does not refuse it")
 def test_centroid_keeps_three_single_groups_within_one_pitch():
     groups = [1, 1, 1, 6]
     _, _, grid = place(9, groups)
@@ -149,7 +161,7 @@ def test_centroid_keeps_three_single_groups_within_one_pitch():
 
 
 @pytest.mark.xfail(strict=True, raises=PlacementError, reason="pocsteer:miss:placement_single_groups "
-                   "only the two pairs nearest the centre hold a one-unit group within one pitch, so twelve one-unit groups are refused")
+                   "only the four sites around the centre hold a one-unit group within one pitch, so twelve one-unit groups are refused")
 def test_centroid_builds_twelve_single_groups():
     _, _, grid = place(12)
     check_centroids(grid, default_groups(12))
