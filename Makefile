@@ -9,6 +9,10 @@ JOBS    ?= $(shell nproc)
 OUT     ?= build/prims
 POCSTEER = $(PYTHON) -m pocsteer.cli
 
+# Device cells are cached in the project's build folder, so `make clean`
+# empties the cache as well.
+export POCSTEER_DEVICES ?= $(CURDIR)/build/devices
+
 .PHONY: all install prims enclosure drc lvs pex signoff look test bench clean
 
 all: signoff
@@ -27,33 +31,30 @@ build/.installed: pyproject.toml
 # Primitive views
 # ---------------------------------------------------------------------------
 
-prims: install
-	$(POCSTEER) prim unitarray --units 31 --pattern centroid --dummies 1 --ring ptap -o $(OUT)/cs31
-	$(POCSTEER) prim swpair --w 2u --l 0.13u --fingers 4 -o $(OUT)/sw1
-	$(POCSTEER) prim ring --kind ptap -o $(OUT)/ring
-	$(POCSTEER) prim unitarray --units 31 --groups 8,8,8,4,2,1 --name cs31seg -o $(OUT)/cs31seg
-	$(POCSTEER) prim unitarray --units 127 -o $(OUT)/cs127
-	$(POCSTEER) prim swpair --w 4u --l 0.45u --fingers 4 --flavour hv --name sw1hv -o $(OUT)/sw1hv
-	$(POCSTEER) prim ring --kind ntap --name ringn -o $(OUT)/ringn
+# The views are built with the package in this folder, which python -m finds
+# first, so a planted fault's copy builds without installing itself.
+prims:
+	$(POCSTEER) cells -o $(OUT)
 
-# Every ringed layout goes through the enclosure check, because extraction
-# does not see a missing ring.
+# Every ringed cell goes through the enclosure check, with its own ring kind
+# and spacing, because extraction does not see a missing ring.
 enclosure: prims
-	for cell in cs31 sw1 ring cs31seg cs127 sw1hv; do \
-	  $(PYTHON) -m pocsteer.checks.enclosure $(OUT)/$$cell/$$cell.gds $$cell || exit 1; \
-	done
-	$(PYTHON) -m pocsteer.checks.enclosure $(OUT)/ringn/ringn.gds ringn --kind ntap
+	$(POCSTEER) cells --rings > $(OUT)/rings.txt
+	test -s $(OUT)/rings.txt
+	while read cell kind spacing; do \
+	  $(PYTHON) -m pocsteer.checks.enclosure $(OUT)/$$cell/$$cell.gds $$cell --kind $$kind --spacing $$spacing || exit 1; \
+	done < $(OUT)/rings.txt
 
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
-drc lvs pex: prims
+drc lvs pex: install prims
 	signoff run signoff/$(BLOCK).toml --only $@
 
 # With CORNER set, every bench runs at that corner into build/look as a
 # design look, so the sign-off report in build/signoff stays in place.
-signoff: prims
+signoff: install prims
 ifeq ($(CORNER),)
 	signoff run signoff/$(BLOCK).toml
 else

@@ -1,3 +1,4 @@
+cs31 groups bench: current per unit of every group
 * ============================================================================
 * groups.sp    current per unit of every cs31 group
 * ============================================================================

@@ -1,3 +1,4 @@
+cs31 unit bench: one unit from an ideal gate voltage
 * ============================================================================
 * unit.sp    one unit of cs31 from an ideal gate voltage
 * ============================================================================

@@ -18,20 +18,22 @@ cs31, sw1 and ring are signed off by the prims configuration (section 6).
 The unit array places identical sg13_hv_nmos units on a grid, surrounds them
 with dummy units and a ptap guard ring, and collects the drains of each group
 of units on a separate port. cs31 is the 31-unit array of dac5. Its
-parameters are listed below.
+parameters are listed below. Every length and count has an upper bound that a
+converter block can use, and a value outside its range is refused.
 
-=========  =========  ==================================================
+=========  =========  =====================================================
 Parameter  Default    Allowed
-=========  =========  ==================================================
-units      31         1 or more
+=========  =========  =====================================================
+units      31         1 to 1023
 pattern    centroid   centroid, row
-dummies    1          0 or more rings of dummy units
+dummies    1          0 to 4 rings of dummy units
 ring       ptap       ptap, none
 groups     binary     counts of 1 or more that add up to units
-w          48 um      at least 0.15 um a finger
-l          2 um       at least 0.45 um
-fingers    8          1 or more
-=========  =========  ==================================================
+w          48 um      0.15 to 200 um, and at least 0.15 um a finger
+l          2 um       0.45 to 20 um
+fingers    8          1 to 32
+spacing    1 um       0.3 to 10 um from the tap rows to the ring
+=========  =========  =====================================================
 
 With no groups given, a count of the form 2^n - 1 is split into binary groups,
 largest first (16, 8, 4, 2, 1 for 31), and any other count gets one group per
@@ -48,10 +50,14 @@ devices, of which 29 are dummies with gate, drain and source on VSS.
 
 The centroid pattern places every group of two or more units in pairs of sites
 that are point-symmetric about the core centre, which puts the centroid of the
-group on the centre. The odd unit of a group takes a site next to the centre
-whose point-symmetric partner is left as a dummy, and its centroid is then at
-most one site pitch off. The pairs of each group are dealt across rows and
-columns to avoid stripes. The core of cs31 is placed as below, top row first,
+group on the centre. The odd units of the odd groups take the sites nearest
+the centre, smallest group first. Two odd units may fill the two sites of one
+pair, and a pair with one odd unit keeps a dummy in its other site. The four
+sites around the centre are within one site pitch of it, so up to four
+one-unit groups can be placed. Every placement is checked against these rules,
+and a grouping that misses them is refused with a message that names the
+group. The pairs of each group are dealt across rows and columns to avoid
+stripes. The core of cs31 is placed as below, top row first,
 with the drain port of each site and x for the spare site.
 
 ==  ==  ==  ==  ==  ==  ==  ==
@@ -128,14 +134,15 @@ transistors of total width ``w`` each, with a common source S, built from
 one-finger devices so that the two sides interleave. Its parameters are listed
 below.
 
-=========  =======  =====================================================
+=========  =======  =======================================================
 Parameter  Default  Allowed
-=========  =======  =====================================================
-w          2 um     total of each side, at least 0.15 um a finger
-l          0.13 um  at least 0.13 um (lv) or 0.45 um (hv)
-fingers    4        1 or more
+=========  =======  =======================================================
+w          2 um     0.15 to 200 um for each side, at least 0.15 um a finger
+l          0.13 um  0.13 to 10 um, at least 0.45 um for hv
+fingers    4        1 to 64, and at most 0.26 mA a finger
 flavour    lv       lv (sg13_lv_nmos), hv (sg13_hv_nmos)
-=========  =======  =====================================================
+spacing    0.6 um   0.3 to 10 um from the devices to the ring
+=========  =======  =======================================================
 
 Each side has ``fingers`` devices of ``w / fingers`` (0.5 um in sw1), placed in
 ABBA order (P N N P P N N P for four fingers), with one dummy device at each
@@ -176,11 +183,21 @@ ptap  VSS  sg13_lv_nmos  Activ, pSD, Cont, Metal1
 ntap  VDD  sg13_lv_pmos  Activ, nSD, NWell, Cont, Metal1
 ====  ===  ============  ===============================
 
-The ring is 0.8 um wide by default (at least 0.46 um). Its spacing is 1.0 um
-by default (at least 0.3 um), and the device cell is placed 1.5 um further in,
-which puts the device Activ 2.5 um from the ptap ring of the default cell. The
-ports are D, G and S on Metal1 at the device and the ring net on Metal1 along
-the bottom side.
+The ring's parameters are listed below.
+
+=========  =======  ==============================================
+Parameter  Default  Allowed
+=========  =======  ==============================================
+kind       ptap     ptap, ntap
+width      0.8 um   0.46 to 10 um
+spacing    1 um     0.3 to 10 um inside the ring, before the inset
+=========  =======  ==============================================
+
+The device cell is placed 1.5 um further in than the spacing, which puts the
+device Activ 2.5 um from the ptap ring of the default cell. The ports are D, G
+and S on Metal1 at the device and the ring net on Metal1 along the bottom
+side. The unit array and the switch pair draw their rings with the same
+default width of 0.8 um.
 
 Extraction does not see a missing ring, so the library has its own enclosure
 check. It reads the GDS with klayout.db and, for each cell named, takes the
@@ -192,13 +209,16 @@ NWell outside pSD. The check fails a cell when:
 * no closed ring of the required kind encloses all device Activ, which covers a
   missing ring, a ring with a gap and a ring of the wrong kind,
 * the ring carries no Cont or its Metal1 is not closed,
-* device Activ is closer to the ring than the spacing, by default the Activ
-  space rule Act.b (0.21 um).
+* device Activ is closer to the ring than the design's ring spacing, which
+  must be given. The Activ space rule is left to the sign-off's DRC.
 
 A missing or unreadable GDS fails the whole run. The command is below. It exits
 with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
 
-   python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] [--kind ptap|ntap] [--spacing UM]
+   python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] --spacing UM [--kind ptap|ntap]
+
+``make enclosure`` runs it on every ringed cell of the prims sign-off with the
+ring kind and spacing that ``pocsteer cells --rings`` prints for the cell.
 
 On the views that the sign-off of section 6 read, this command reports a space
 of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
@@ -208,38 +228,59 @@ of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
 
 Each primitive has a command that writes its four views into the folder given
 with ``-o``. The commands and their options are listed below, with the
-defaults of sections 1 to 3.
+defaults and ranges of sections 1 to 3, which ``--help`` gives as well.
 
 ===========================  ====================================================
 Command                      Options
 ===========================  ====================================================
 ``pocsteer prim unitarray``  --units --pattern --dummies --ring --groups --w --l
-                             --fingers --name -o
-``pocsteer prim swpair``     --w --l --fingers --flavour --name -o
+                             --fingers --spacing --name -o
+``pocsteer prim swpair``     --w --l --fingers --flavour --spacing --name -o
 ``pocsteer prim ring``       --kind --width --spacing --name -o
+``pocsteer cells``           -o to write every cell of the prims sign-off, or
+                             --rings to list each ringed cell with its ring
+                             kind and spacing
 ===========================  ====================================================
 
 Lengths take a suffix (2u, 0.13u) or a plain number in um, and ``--groups``
 takes counts with commas (8,8,8,4,2,1). The cell name (``--name``) defaults to
 cs and the unit count for the array (cs31), sw1 for the switch pair and ring
-for the ring. ``pocsteer --kit`` names the PDK, and only
-ihp-sg13g2 is accepted. In Python the same generators are ``unit_array()``,
-``switch_pair()`` and ``ring()`` in ``pocsteer.prims``, with sizes in metres.
+for the ring, and is at most 64 characters long. ``pocsteer --kit`` names the
+PDK, and only ihp-sg13g2 is accepted. In Python the same generators are
+``unit_array()``, ``switch_pair()`` and ``ring()`` in ``pocsteer.prims``, with
+lengths in metres. A Python call checks every parameter before it returns, so
+a refusal never waits for ``write()``.
+
+The primitives form one registry in ``pocsteer.prims``. The command's choices
+and options, the Makefile's ``prims`` and ``enclosure`` targets and the cell
+list of the prims sign-off follow it, and a test holds the sign-off's cell
+list to it.
 
 Bad input stops the command with exit status 2 and one line that names the
 parameter and the allowed range, for example
-``pocsteer: l: 0.3 um is below the hv minimum of 0.45 um``. Lengths below the
-device minimum, counts below 1, unknown patterns, rings, flavours, kinds and
-kits, cell names that are not identifiers, groups that do not add up to the
-units and groupings that cannot be placed are refused this way. The views are written into a temporary folder
-beside the output folder, which is moved into place at the end. A failed run
-leaves no partial views, and other files in the output folder are kept.
+``pocsteer: units: 1024 is above the range, it must be a whole number from 1
+to 1023``. Values outside the ranges of sections 1 to 3, lengths that are not
+finite, unknown patterns, rings, flavours, kinds and kits, cell names that are
+not identifiers, groups that do not add up to the units and groupings that
+cannot be placed are refused this way, before anything is drawn.
+
+The output folder is refused in the same way, with the parameter named
+``output``, when it is empty, is a file or lies below one, cannot be made, or
+holds a folder or link under the name of a view. The views are written into a
+temporary folder beside the output folder, which is moved into place at the
+end. A run that fails, or is stopped by SIGTERM, SIGHUP or SIGINT, removes that
+folder and any parent folder that it made, so it leaves no partial views.
+Other files in the output folder are kept. A stopped run exits with 128 plus
+the signal number.
 
 5 Device cells
 ==============
 
 Every transistor comes from Magic's device generator of the PDK, run in batch
-mode, and is cached by its parameters under build/devices. Gate pads and short
+mode, and is cached by its parameters and the PDK's folder. The cache is the
+folder that ``POCSTEER_DEVICES`` names, and otherwise pocsteer/devices in the
+user's cache folder (``$XDG_CACHE_HOME``, or ``~/.cache``). The Makefile sets
+it to build/devices in the project, so ``make clean`` empties it. Gate pads and short
 strips below the Metal1 minimum area (M1.d) are grown away from their
 neighbours. A finger under 0.3 um must lie on the 10 nm grid, because the
 generators leave other such fingers without contacts.
@@ -366,5 +407,6 @@ about 88 MiB in every case.
 There is no matching figure for sw1, and no bench measures sw1 or ring. The
 row pattern exists only for comparison and has had no characterisation run.
 The centroid pattern refuses groupings with many one-unit groups, such as the
-default grouping of 12 units, because only the pairs nearest the centre hold a
-one-unit group within one site pitch.
+default grouping of 12 units, because only the four sites around the centre
+hold a one-unit group within one site pitch. This stands as the listed miss
+placement_single_groups.

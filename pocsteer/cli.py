@@ -3,18 +3,30 @@
 # ============================================================================
 
 import argparse
+import math
 import re
+import signal
 import sys
 
 from . import kit
 from .devices import DeviceError
-from .prims.base import ParameterError
+from .prims.base import ParameterError, allowed, show
+from .schematic import SchematicError
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
+NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([munpfk]?)\s*")
 
 
 class UsageError(ValueError):
     pass
+
+
+class Stopped(BaseException):
+    """A run stopped by a signal, raised so that every cleanup runs."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
 
 
 class Parser(argparse.ArgumentParser):
@@ -23,13 +35,15 @@ class Parser(argparse.ArgumentParser):
 
 
 def number(text, unit="u"):
-    """Parse '2u', '0.13u', '3.2m' or a plain number in the given unit."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([munpfk]?)\s*", str(text))
+    """Parse '2u', '0.13u', '3.2m' or a plain number in the given unit; returns SI units."""
+    match = NUMBER.fullmatch(str(text))
     if not match:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number")
     value = float(match.group(1)) * SCALE[match.group(2)]
     if not match.group(2):
         value *= SCALE[unit]
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
     return value
 
 
@@ -47,65 +61,142 @@ def groups(text):
 
 
 # ---------------------------------------------------------------------------
-# Commands
+# Options from the registry
 # ---------------------------------------------------------------------------
+
+READERS = {"length": number, "count": whole, "counts": groups, "choice": str, "name": str}
+
+
+def reader(meta):
+    """The option's type, whose refusal also gives the allowed range."""
+    parse = READERS[meta["kind"]]
+
+    def read(text):
+        try:
+            return parse(text)
+        except argparse.ArgumentTypeError as error:
+            raise argparse.ArgumentTypeError(f"{error}, it must be {allowed(meta)}") from None
+
+    read.__name__ = meta["kind"]
+    return read
+
+
+def describe(item):
+    meta = item.metadata
+    parts = [meta["about"]]
+    if item.default is not None:
+        parts.append(f"default {show(item.default)}{' um' if meta['kind'] == 'length' else ''}")
+    parts.append(allowed(meta))
+    text = "; ".join(parts)
+    if meta["kind"] == "length":
+        text += " (a plain number is in um, or give a suffix: 2u, 130n)"
+    if meta["kind"] == "counts":
+        text += ", given with commas (8,8,8,4,2,1)"
+    return text.replace("%", "%%")
 
 
 def build_parser():
-    parser = Parser(prog="pocsteer")
-    parser.add_argument("--kit", default=kit.NAME)
+    from . import prims
+
+    parser = Parser(prog="pocsteer", description="Layout primitives for current-steering converters on IHP SG13G2.")
+    parser.add_argument("--kit", default=kit.NAME, help=f"PDK name; default {kit.NAME}, the only one accepted")
     top = parser.add_subparsers(dest="group", required=True, parser_class=Parser)
-    prim = top.add_parser("prim").add_subparsers(dest="prim", required=True, parser_class=Parser)
 
-    array = prim.add_parser("unitarray")
-    array.add_argument("--units", type=whole, default=31)
-    array.add_argument("--pattern", default="centroid")
-    array.add_argument("--dummies", type=whole, default=1)
-    array.add_argument("--ring", default="ptap")
-    array.add_argument("--groups", type=groups)
-    array.add_argument("--w", type=number, default=48e-6)
-    array.add_argument("--l", type=number, default=2e-6)
-    array.add_argument("--fingers", type=whole, default=8)
-    array.add_argument("--name")
-    array.add_argument("-o", "--output", required=True)
+    prim = top.add_parser("prim", help="write one primitive's views").add_subparsers(
+        dest="prim", required=True, parser_class=Parser)
+    for primitive in prims.PRIMITIVES:
+        sub = prim.add_parser(primitive.command, help=primitive.__doc__,
+                              description=f"{primitive.__doc__} Writes its GDS, schematic, symbol and netlist.")
+        for item in primitive.parameters():
+            sub.add_argument(f"--{item.name}", type=reader(item.metadata), default=argparse.SUPPRESS,
+                             metavar=item.metadata["kind"].upper(), help=describe(item))
+        sub.add_argument("-o", "--output", required=True, metavar="FOLDER",
+                         help="folder for the views, made if missing; other files in it are kept")
 
-    pair = prim.add_parser("swpair")
-    pair.add_argument("--w", type=number, default=2e-6)
-    pair.add_argument("--l", type=number, default=0.13e-6)
-    pair.add_argument("--fingers", type=whole, default=4)
-    pair.add_argument("--flavour", default="lv")
-    pair.add_argument("--name")
-    pair.add_argument("-o", "--output", required=True)
-
-    ring = prim.add_parser("ring")
-    ring.add_argument("--kind", default="ptap")
-    ring.add_argument("--width", type=number, default=0.8e-6)
-    ring.add_argument("--spacing", type=number, default=1e-6)
-    ring.add_argument("--name", default="ring")
-    ring.add_argument("-o", "--output", required=True)
+    cells = top.add_parser("cells", help="write every cell of the prims sign-off, or list the ringed ones")
+    cells.add_argument("-o", "--output", metavar="FOLDER", help="folder that gets one folder of views a cell")
+    cells.add_argument("--rings", action="store_true",
+                       help="print the name, ring kind and ring spacing in um of every ringed cell")
     return parser
+
+
+def join_negative(argv):
+    """Join '--w -2u' into '--w=-2u', which argparse would read as two options."""
+    joined = []
+    for token in argv:
+        previous = joined[-1] if joined else ""
+        if re.fullmatch(r"-\.?\d.*", token) and previous.startswith("--") and "=" not in previous:
+            joined[-1] = f"{previous}={token}"
+        else:
+            joined.append(token)
+    return joined
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
 
 
 def make(args):
     from . import prims
 
-    if args.prim == "unitarray":
-        return prims.unit_array(args.units, pattern=args.pattern, dummies=args.dummies, ring=args.ring,
-                                groups=args.groups, w=args.w, l=args.l, fingers=args.fingers, name=args.name)
-    if args.prim == "swpair":
-        return prims.switch_pair(args.w, args.l, args.fingers, flavour=args.flavour, name=args.name)
-    return prims.ring(args.kind, width=args.width, spacing=args.spacing, name=args.name)
+    primitive = prims.by_command()[args.prim]
+    options = {}
+    for item in primitive.parameters():
+        if item.name in args:
+            options[item.name] = getattr(args, item.name)
+    return primitive.from_call(**options)
+
+
+def run_cells(args):
+    from . import prims
+
+    if args.rings:
+        for name, cell in prims.cells().items():
+            if cell.ring_kind:
+                print(f"{name} {cell.ring_kind} {show(float(cell.spacing))}")
+        return 0
+    if args.output is None:
+        raise UsageError("the following arguments are required: -o/--output, or give --rings")
+    for name, cell in prims.cells().items():
+        folder = cell.write(f"{args.output}/{name}")
+        print(f"pocsteer: wrote {name} to {folder}")
+    return 0
+
+
+def stop(number, frame):
+    raise Stopped(number)
 
 
 def main(argv=None):
+    handlers = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
     try:
-        args = build_parser().parse_args(argv)
+        return run(sys.argv[1:] if argv is None else list(argv))
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
+def run(argv):
+    try:
+        args = build_parser().parse_args(join_negative(argv))
         kit.tech_dir(args.kit)
+        if args.group == "cells":
+            return run_cells(args)
         primitive = make(args)
         folder = primitive.write(args.output)
-    except (UsageError, ParameterError, DeviceError, kit.KitError) as error:
+    except (UsageError, ParameterError, kit.KitError) as error:
         print(f"pocsteer: {error}", file=sys.stderr)
         return 2
+    except (DeviceError, SchematicError) as error:
+        print(f"pocsteer: {error}", file=sys.stderr)
+        return 1
+    except Stopped as stopped:
+        print(f"pocsteer: stopped by signal {stopped.number}", file=sys.stderr)
+        return 128 + stopped.number
+    except KeyboardInterrupt:
+        print("pocsteer: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
     print(f"pocsteer: wrote {primitive.name} to {folder}")
     return 0
 

@@ -33,12 +33,6 @@ PCELLS = {
 # annotations that Magic does not write, so they are left out.
 PCELL_LAYERS = ["Activ", "GatPoly", "Cont", "nSD", "Metal1", "pSD", "NWell", "ThickGateOx"]
 
-# ThickGateOx enclosure of Activ (TGO.a, 0.27) and of the gate (TGO.c, 0.34), um
-THICK_OXIDE_ENCLOSURE = 0.34
-
-# GatPoly minimum area (Gat.e), um2
-GATPOLY_MIN_AREA = 0.09
-
 MAGIC_TIMEOUT   = 120
 KLAYOUT_TIMEOUT = 120
 PCELL_SCRIPT    = Path(__file__).with_name("pcell_device.py")
@@ -49,7 +43,12 @@ class DeviceError(RuntimeError):
 
 
 def cache_dir():
-    return Path(os.environ.get("POCSTEER_DEVICES", "build/devices"))
+    """The device cache: POCSTEER_DEVICES, else pocsteer/devices in the user's cache folder."""
+    named = os.environ.get("POCSTEER_DEVICES")
+    if named:
+        return Path(named).absolute()
+    base = os.environ.get("XDG_CACHE_HOME") or str(Path.home() / ".cache")
+    return Path(base).absolute() / "pocsteer" / "devices"
 
 
 # ---------------------------------------------------------------------------
@@ -163,7 +162,9 @@ def _gate_pads(layout, cell):
 
 
 def _key(source, model, w, l, ng, options):
-    text = json.dumps([source, model, round(w, 4), round(l, 4), ng, sorted(options.items())])
+    # The kit's folder is part of the key, because the cache outlives a project
+    # and a user may have more than one copy of the kit.
+    text = json.dumps([source, model, round(w, 4), round(l, 4), ng, sorted(options.items()), str(kit.pdk_root())])
     return hashlib.sha1(text.encode()).hexdigest()[:12]
 
 
@@ -272,8 +273,12 @@ def _store(layout, gds):
     # Each process writes its own partial file and renames it, so two builds
     # that make the same device at once never mix their output.
     partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
-    layout.write(str(partial), db.SaveLayoutOptions())
-    partial.replace(gds)
+    try:
+        layout.write(str(partial), db.SaveLayoutOptions())
+        partial.replace(gds)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
 
 
 def _read(path, writer):
@@ -396,7 +401,7 @@ def _generate_pcell(model, w, l, ng, name, gds):
 
     # Gate poly on a finger under 0.3 um is below the GatPoly minimum area
     # (Gat.e), so it grows along the finger, away from Activ.
-    _grow_to_area(layout, cell, "GatPoly", GATPOLY_MIN_AREA, "y")
+    _grow_to_area(layout, cell, "GatPoly", kit.RULES["Gat.e"], "y")
 
     _store(layout, gds)
 
@@ -431,5 +436,5 @@ def _cover_thick_oxide(layout, cell, model):
     activ = _region(layout, cell, "Activ")
     if (activ - _region(layout, cell, "ThickGateOx")).is_empty():
         return
-    margin = int(round(THICK_OXIDE_ENCLOSURE / layout.dbu))
+    margin = int(round(kit.MARGINS["TGO.c"] / layout.dbu))
     cell.shapes(layout.layer(*kit.LAYERS["ThickGateOx"])).insert(activ.bbox().enlarged(margin, margin))

@@ -8,12 +8,16 @@ import klayout.db as db
 
 from . import kit
 
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-VIA_ENCLOSURE = 0.05
+# Size, space, space in a large array and enclosure of each cut, um
+CUTS = {
+    "Cont": (kit.RULES["Cnt.a"], kit.RULES["Cnt.b1"], kit.RULES["Cnt.b1"], kit.RULES["Cnt.c"]),
+    "Via1": (kit.RULES["V1.a"], kit.RULES["V1.b"], kit.RULES["V1.b1"], kit.RULES["V1.c1"]),
+    **{via: (kit.RULES["Vn.a"], kit.RULES["Vn.b"], kit.RULES["Vn.b1"], kit.RULES["Vn.c1"])
+       for via in ("Via2", "Via3", "Via4")},
+}
 
-
-ARRAY_SPACE = {"Cont": 0.20, "Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+RING_KINDS = ("ptap", "ntap")
+RING_CORNER = 0.30
 
 
 def _fit(width, height, enclosure, size, space):
@@ -54,8 +58,13 @@ class Canvas:
     # Vias
     # -----------------------------------------------------------------------
 
-    def vias(self, via, x1, y1, x2, y2, enclosure=VIA_ENCLOSURE, size=VIA_SIZE, space=VIA_SPACE):
-        """Fill a rectangle with a centred via array; returns the count."""
+    def vias(self, via, x1, y1, x2, y2, enclosure=None):
+        """Fill a rectangle with a centred via array; returns the count.
+
+        enclosure defaults to the cut's own enclosure rule.
+        """
+        size, space, wide, endcap = CUTS[via]
+        enclosure = endcap if enclosure is None else enclosure
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         columns, rows = _fit(x2 - x1, y2 - y1, enclosure, size, space)
@@ -66,7 +75,6 @@ class Canvas:
         # one direction, so the rows are spread and the columns kept tight.
         limit = 4 if via == "Cont" else 3
         if columns > limit and rows > limit:
-            wide = ARRAY_SPACE[via]
             rows = _fit(x2 - x1, y2 - y1, enclosure, size, wide)[1]
             pitch_y = size + wide
         else:
@@ -94,8 +102,48 @@ class Canvas:
 
     def contacts(self, x1, y1, x2, y2):
         """Cont array on Activ or GatPoly with the kit's enclosure."""
-        return self.vias("Cont", x1, y1, x2, y2, enclosure=kit.RULES["Cnt.c"],
-                         size=kit.RULES["Cnt.a"], space=kit.RULES["Cnt.b"] + 0.02)
+        return self.vias("Cont", x1, y1, x2, y2)
+
+    # -----------------------------------------------------------------------
+    # Guard ring
+    # -----------------------------------------------------------------------
+
+    def ring(self, outer, width, kind):
+        """A closed tap ring of Activ, implant, contacts and Metal1 inside outer.
+
+        Returns the box inside the ring that a device may use.
+        """
+        if kind not in RING_KINDS:
+            raise ValueError(f"ring: {kind!r} is not one of {', '.join(RING_KINDS)}")
+        sides = [
+            (outer.left, outer.bottom, outer.right, outer.bottom + width),
+            (outer.left, outer.top - width, outer.right, outer.top),
+            (outer.left, outer.bottom + width, outer.left + width, outer.top - width),
+            (outer.right - width, outer.bottom + width, outer.right, outer.top - width),
+        ]
+        for x1, y1, x2, y2 in sides:
+            self.box("Activ", x1, y1, x2, y2)
+            self.box("Metal1", x1, y1, x2, y2)
+        for x1, y1, x2, y2 in sides[:2]:
+            self.contacts(x1, y1, x2, y2)
+
+        # Side contacts stop short of the corners, where the top and bottom
+        # rows already sit.
+        for x1, y1, x2, y2 in sides[2:]:
+            self.contacts(x1, y1 + RING_CORNER, x2, y2 - RING_CORNER)
+
+        implant = "pSD" if kind == "ptap" else "nSD"
+        grow = kit.RULES["pSD.c1"]
+        self.box(implant, outer.left - grow, outer.bottom - grow, outer.right + grow, outer.bottom + width + grow)
+        self.box(implant, outer.left - grow, outer.top - width - grow, outer.right + grow, outer.top + grow)
+        self.box(implant, outer.left - grow, outer.bottom, outer.left + width + grow, outer.top)
+        self.box(implant, outer.right - width - grow, outer.bottom, outer.right + grow, outer.top)
+        if kind == "ptap":
+            return outer
+        well = kit.RULES["NW.c"]
+        self.box("NWell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+        return db.DBox(outer.left + width + well, outer.bottom + width + well,
+                       outer.right - width - well, outer.top - width - well)
 
     # -----------------------------------------------------------------------
     # Pins

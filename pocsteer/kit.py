@@ -56,23 +56,39 @@ RULES = {
     "Act.b":  0.21,
     "Gat.a":  0.13,
     "Gat.b":  0.18,
+    "Gat.e":  0.09,
     "Cnt.a":  0.16,
     "Cnt.b":  0.18,
+    "Cnt.b1": 0.20,
     "Cnt.c":  0.07,
     "pSD.c1": 0.03,
+    "NW.c":   0.31,
+    "NW.e":   0.24,
+    "TGO.a":  0.27,
+    "TGO.c":  0.34,
     "M1.a":   0.16,
     "M1.b":   0.18,
-    "M1.e":   0.22,
     "M1.d":   0.09,
-    "Mx.a":   0.20,
-    "Mx.b":   0.21,
-    "Mx.e":   0.24,
-    "Mx.d":   0.144,
-    "V.a":    0.19,
-    "V.b":    0.22,
+    "Mn.a":   0.20,
+    "Mn.b":   0.21,
+    "Mn.e":   0.24,
+    "M2.d":   0.144,
+    "V1.a":   0.19,
+    "V1.b":   0.22,
+    "V1.b1":  0.29,
     "V1.c1":  0.05,
-    "Vx.c1":  0.05,
+    "Vn.a":   0.19,
+    "Vn.b":   0.22,
+    "Vn.b1":  0.29,
+    "Vn.c1":  0.05,
     "LU.b":   20.0,
+}
+
+# Drawn margins, each at or above the rule that it is named after. ThickGateOx
+# is drawn 0.4 um past Activ and gates, above TGO.c, so that one cover serves
+# thick-oxide devices and the taps around them.
+MARGINS = {
+    "TGO.c":  0.40,
 }
 
 # Current density per um of wire width at the sign-off temperature (SG13G2

@@ -45,8 +45,8 @@ def kit_symbol(model):
 
 
 def length(value, unit):
-    """A length in metres as text in um, rounded to 1 nm."""
-    nanometres = round(float(value) * 1e9)
+    """A length in um as text, rounded to 1 nm."""
+    nanometres = round(float(value) * 1e3)
     if nanometres <= 0:
         raise SchematicError(f"length {value!r} must be positive")
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".") + unit

@@ -2,12 +2,16 @@
 # test_cli.py    pocsteer command refusals and output folder safety
 # ============================================================================
 
+import argparse
+import re
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from pocsteer import cli
+from pocsteer import cli, prims
 
 RING_VIEWS = {"ring.gds", "ring.sch", "ring.sym", "ring.spice"}
 
@@ -18,12 +22,12 @@ def case(argv, parameter, allowed, *marks):
 
 # Arguments, the parameter the message names, and a piece of the allowed range
 REFUSALS = [
-    case(["prim", "unitarray", "--units", "0"], "units:", "1 or more"),
-    case(["prim", "unitarray", "--l", "0.4u"], "l:", "0.45 um"),
-    case(["prim", "swpair", "--l", "0.12u"], "l:", "0.13 um"),
+    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 1023"),
+    case(["prim", "unitarray", "--l", "0.4u"], "l:", "0.45 to 20 um"),
+    case(["prim", "swpair", "--l", "0.12u"], "l:", "0.13 to 10 um"),
     case(["prim", "swpair", "--l", "0.4u", "--flavour", "hv"], "l:", "0.45 um"),
-    case(["prim", "unitarray", "--fingers", "0"], "fingers:", "1 or more"),
-    case(["prim", "swpair", "--fingers", "0"], "fingers:", "1 or more"),
+    case(["prim", "unitarray", "--fingers", "0"], "fingers:", "from 1 to 32"),
+    case(["prim", "swpair", "--fingers", "0"], "fingers:", "from 1 to 64"),
     case(["prim", "swpair", "--w", "0.5u", "--fingers", "4"], "w:", "0.15 um"),
     case(["prim", "unitarray", "--w", "1.001u", "--fingers", "4"], "w:", "0.01 um"),
     case(["prim", "unitarray", "--pattern", "spiral"], "pattern:", "centroid, row"),
@@ -62,7 +66,7 @@ def test_late_refusal_creates_no_parent(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("argv, parameter, allowed", [
-    case(["prim", "unitarray", "--units", "0"], "units:", "1 or more"),
+    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 1023"),
     case(["prim", "swpair", "--w", "2x"], "--w", "not a number"),
 ])
 def test_process_exit_status(tmp_path, argv, parameter, allowed):
@@ -95,3 +99,54 @@ def test_runs_keep_other_files(tmp_path, home):
     assert {item.name for item in out.iterdir()} == RING_VIEWS | {"keep.txt"}
     assert (out / "keep.txt").read_text() == "keep\n"
     assert list(runs.iterdir()) == [out]
+
+
+# ---------------------------------------------------------------------------
+# Registry
+# ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_command_choices_follow_the_registry():
+    parser = cli.build_parser()
+    [groups] = [action for action in parser._actions if isinstance(action, argparse._SubParsersAction)]
+    [primitives] = [action for action in groups.choices["prim"]._actions
+                    if isinstance(action, argparse._SubParsersAction)]
+    assert list(primitives.choices) == [primitive.command for primitive in prims.PRIMITIVES]
+    for primitive in prims.PRIMITIVES:
+        options = {option for action in primitives.choices[primitive.command]._actions
+                   for option in action.option_strings if option.startswith("--")}
+        assert options == {f"--{item.name}" for item in primitive.parameters()} | {"--help", "--output"}
+        assert getattr(prims, primitive.function_name).__signature__ == primitive.call_signature()
+
+
+def test_signoff_cells_follow_the_registry():
+    configuration = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    assert configuration["library"]["cells"] == list(prims.cells())
+
+
+def test_makefile_names_no_cell():
+    lines = (ROOT / "Makefile").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.lstrip().startswith("#"))
+    named = [name for name in prims.cells() if re.search(rf"\b{name}\b", text)]
+    assert named == []
+
+
+def test_rings_list_every_ringed_cell(capsys):
+    assert cli.main(["cells", "--rings"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    expected = [f"{name} {cell.ring_kind} {cell.spacing:g}" for name, cell in prims.cells().items() if cell.ring_kind]
+    assert lines == expected
+    assert len(lines) == 7
+
+
+def test_cells_need_a_folder(capsys):
+    assert cli.main(["cells"]) == 2
+    assert "-o/--output" in capsys.readouterr().err
+
+
+def test_bench_decks_start_with_a_title():
+    for deck in (ROOT / "benches").glob("*.sp"):
+        first = deck.read_text().splitlines()[0]
+        assert first.strip() and not first.startswith("*"), deck.name

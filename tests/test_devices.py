@@ -147,7 +147,7 @@ def test_pcell_short_fingers_meet_minimum_areas(cache, magic_missing):
     unit = layout.dbu ** 2
     assert all(polygon.area() * unit >= kit.RULES["M1.d"] - 1e-9
                for polygon in region(layout, cell, "Metal1").each())
-    assert all(polygon.area() * unit >= devices.GATPOLY_MIN_AREA - 1e-9
+    assert all(polygon.area() * unit >= kit.RULES["Gat.e"] - 1e-9
                for polygon in region(layout, cell, "GatPoly").each())
     assert len(device.strips()) == 3
 

@@ -13,6 +13,9 @@ from pocsteer.checks import enclosure
 CASES = Path(__file__).parent / "cases"
 WIDTH = 0.5
 
+# The design's ring spacing of the synthetic cells, um
+SPACING = 0.3
+
 
 # ---------------------------------------------------------------------------
 # Layout builders, um
@@ -90,7 +93,7 @@ def write(tmp_path, **cells):
     return path
 
 
-def one(tmp_path, kind="ptap", spacing=None, **options):
+def one(tmp_path, kind="ptap", spacing=SPACING, **options):
     path = write(tmp_path, top=options)
     [result] = enclosure.check(path, ["top"], kind=kind, spacing=spacing)
     return result
@@ -134,14 +137,14 @@ def test_device_outside_ring_fails(tmp_path):
     _device(layout, cell, 6.0, "nSD")
     path = tmp_path / "outside.gds"
     layout.write(str(path))
-    [result] = enclosure.check(path, ["top"])
+    [result] = enclosure.check(path, ["top"], "ptap", SPACING)
     assert not result.ok
 
 
 def test_wrong_kind_fails(tmp_path):
     path = write(tmp_path, top={"kind": "ntap"})
-    [as_ptap] = enclosure.check(path, ["top"], kind="ptap")
-    [as_ntap] = enclosure.check(path, ["top"], kind="ntap")
+    [as_ptap] = enclosure.check(path, ["top"], "ptap", SPACING)
+    [as_ntap] = enclosure.check(path, ["top"], "ntap", SPACING)
     assert not as_ptap.ok
     assert as_ntap.ok, as_ntap.problems
 
@@ -167,7 +170,7 @@ def test_cell_without_devices_fails(tmp_path):
     _put(layout, cell, "Activ", _frame(layout, (0, 0, 3, 3), WIDTH))
     path = tmp_path / "empty.gds"
     layout.write(str(path))
-    [result] = enclosure.check(path, ["top"])
+    [result] = enclosure.check(path, ["top"], "ptap", SPACING)
     assert not result.ok
 
 
@@ -175,16 +178,28 @@ def test_cell_without_devices_fails(tmp_path):
 # Spacing
 # ---------------------------------------------------------------------------
 
-def test_spacing_just_below_rule_fails(tmp_path):
-    result = one(tmp_path, space=(1.0, 1.0, 0.20, 1.0))
+def test_spacing_just_below_design_fails(tmp_path):
+    result = one(tmp_path, space=(1.0, 1.0, 0.295, 1.0))
     assert not result.ok
-    assert result.min_space_um == pytest.approx(0.20)
+    assert result.min_space_um == pytest.approx(0.295)
 
 
-def test_spacing_at_rule_passes(tmp_path):
-    result = one(tmp_path, space=(1.0, 1.0, 0.21, 1.0))
+def test_spacing_at_design_passes(tmp_path):
+    result = one(tmp_path, space=(1.0, 1.0, 0.3, 1.0))
     assert result.ok, result.problems
-    assert result.min_space_um == pytest.approx(kit.RULES["Act.b"])
+    assert result.min_space_um == pytest.approx(SPACING)
+
+
+def test_spacing_is_the_designs_not_the_activ_rule(tmp_path):
+    # 0.25 um clears the Activ space rule but not a 0.3 um design spacing
+    result = one(tmp_path, space=(1.0, 1.0, 0.25, 1.0))
+    assert kit.RULES["Act.b"] < 0.25
+    assert not result.ok
+
+
+def test_spacing_must_be_given(tmp_path):
+    with pytest.raises(ValueError, match="spacing"):
+        enclosure.check(write(tmp_path, top={}), ["top"], "ptap", None)
 
 
 @pytest.mark.parametrize("space", [(0.5, 1.0, 0.3, 1.0), (0.3, 1.0, 0.5, 1.0),
@@ -196,6 +211,7 @@ def test_least_space_is_reported(tmp_path, space):
 def test_spacing_argument(tmp_path):
     assert not one(tmp_path, spacing=1.01).ok
     assert one(tmp_path, spacing=1.0).ok
+    assert one(tmp_path, spacing=1.0).min_space_um == pytest.approx(1.0)
 
 
 # ---------------------------------------------------------------------------
@@ -204,34 +220,34 @@ def test_spacing_argument(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(enclosure.EnclosureError):
-        enclosure.check(tmp_path / "absent.gds", ["top"])
+        enclosure.check(tmp_path / "absent.gds", ["top"], "ptap", SPACING)
 
 
 def test_garbled_file_fails():
     with pytest.raises(enclosure.EnclosureError):
-        enclosure.check(CASES / "garbled_layout.txt", ["top"])
+        enclosure.check(CASES / "garbled_layout.txt", ["top"], "ptap", SPACING)
 
 
 def test_unknown_cell_fails(tmp_path):
     path = write(tmp_path, top={})
-    [result] = enclosure.check(path, ["nocell"])
+    [result] = enclosure.check(path, ["nocell"], "ptap", SPACING)
     assert not result.ok
 
 
 def test_empty_cell_list_fails(tmp_path):
     with pytest.raises(enclosure.EnclosureError):
-        enclosure.check(write(tmp_path, top={}), [])
+        enclosure.check(write(tmp_path, top={}), [], "ptap", SPACING)
 
 
 def test_unknown_kind_fails(tmp_path):
     with pytest.raises(ValueError):
-        enclosure.check(write(tmp_path, top={}), ["top"], kind="nokind")
+        enclosure.check(write(tmp_path, top={}), ["top"], "nokind", SPACING)
 
 
 @pytest.mark.parametrize("order", [["ringed", "bare"], ["bare", "ringed"]])
 def test_cell_order_does_not_matter(tmp_path, order):
     path = write(tmp_path, ringed={}, bare={"ring": False})
-    results = {result.cell: result for result in enclosure.check(path, order)}
+    results = {result.cell: result for result in enclosure.check(path, order, "ptap", SPACING)}
     assert results["ringed"].ok
     assert not results["bare"].ok
 
@@ -243,23 +259,24 @@ def test_cell_order_does_not_matter(tmp_path, order):
 def test_cli_exit_codes(tmp_path, capsys):
     path = str(write(tmp_path, ringed={}, bare={"ring": False}))
 
-    assert enclosure.main([path, "ringed"]) == 0
+    assert enclosure.main([path, "ringed", "--spacing", "0.3"]) == 0
     out = capsys.readouterr().out
     assert "ringed ring ptap closed, space 1.000 um, PASS" in out
     assert out.splitlines()[-1] == "enclosure: PASS"
 
     for argv in ([path, "bare", "ringed"], [path, "ringed", "bare"]):
-        assert enclosure.main(argv) == 1
+        assert enclosure.main([*argv, "--spacing", "0.3"]) == 1
         out = capsys.readouterr().out
         assert "enclosure: bare FAIL no closed ptap ring" in out
         assert out.splitlines()[-1] == "enclosure: FAIL"
 
-    failing = ([str(tmp_path / "absent.gds"), "ringed"],
-               [str(CASES / "garbled_layout.txt"), "ringed"],
-               [path, "nocell"],
-               [path, "ringed", "--kind", "nokind"],
+    failing = ([str(tmp_path / "absent.gds"), "ringed", "--spacing", "0.3"],
+               [str(CASES / "garbled_layout.txt"), "ringed", "--spacing", "0.3"],
+               [path, "nocell", "--spacing", "0.3"],
+               [path, "ringed", "--kind", "nokind", "--spacing", "0.3"],
                [path, "ringed", "--spacing", "0"],
-               [path])
+               [path, "ringed"],
+               [path, "--spacing", "0.3"])
     for argv in failing:
         assert enclosure.main(argv) != 0
         assert "FAIL" in capsys.readouterr().out

@@ -8,7 +8,7 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from pocsteer import kit, prims, schematic
+from pocsteer import draw, kit, prims, schematic
 from pocsteer.checks import enclosure
 from pocsteer.draw import width_for
 from pocsteer.prims import ParameterError, unitarray
@@ -94,13 +94,13 @@ def call(function, options, parameter):
 
 
 @pytest.mark.parametrize("function, options, parameter", [
-    call(prims.unit_array, {"units": 0}, "units: .*1 or more"),
-    call(prims.unit_array, {"l": 0.4e-6}, "l: .*0.45 um"),
-    call(prims.unit_array, {"fingers": 0}, "fingers: .*1 or more"),
+    call(prims.unit_array, {"units": 0}, "units: .*from 1 to 1023"),
+    call(prims.unit_array, {"l": 0.4e-6}, "l: .*0.45 to 20 um"),
+    call(prims.unit_array, {"fingers": 0}, "fingers: .*from 1 to 32"),
     call(prims.unit_array, {"pattern": "spiral"}, "pattern: .*centroid"),
     call(prims.unit_array, {"ring": "moat"}, "ring: .*ptap"),
     call(prims.unit_array, {"groups": [8, 8, 8, 4, 2]}, "groups: .*units = 31"),
-    call(prims.switch_pair, {"l": 0.12e-6}, "l: .*0.13 um"),
+    call(prims.switch_pair, {"l": 0.12e-6}, "l: .*0.13 to 10 um"),
     call(prims.switch_pair, {"l": 0.4e-6, "flavour": "hv"}, "l: .*0.45 um"),
     call(prims.switch_pair, {"w": 0.5e-6, "fingers": 4}, "w: .*0.15 um"),
     call(prims.switch_pair, {"flavour": "xv"}, "flavour: .*lv, hv"),
@@ -275,23 +275,24 @@ def test_large_array_wires_meet_rating():
 # Guard ring enclosure
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["cs31", "ring"])
+@pytest.mark.parametrize("name", ["cs31", "sw1", "ring"])
 def test_written_cells_are_enclosed(views, name):
-    [result] = enclosure.check(views / name / f"{name}.gds", [name])
+    cell = prims.cells()[name]
+    [result] = enclosure.check(views / name / f"{name}.gds", [name], cell.ring_kind, cell.spacing)
     assert result.ok, result.problems
 
 
 def test_array_ring_space(views):
-    [result] = enclosure.check(views / "cs31" / "cs31.gds", ["cs31"])
+    [result] = enclosure.check(views / "cs31" / "cs31.gds", ["cs31"], "ptap", UnitArray().spacing)
     expected = unitarray.COLUMN_GAP / 2 + UnitArray().spacing
     assert expected == pytest.approx(1.5)
     assert result.min_space_um == pytest.approx(expected, abs=0.01)
 
 
 def test_array_without_ring_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(unitarray, "draw_ring", lambda *args, **kwargs: None)
+    monkeypatch.setattr(draw.Canvas, "ring", lambda *args, **kwargs: None)
     path = save(prims.unit_array(31), tmp_path / "cs31.gds")
-    [result] = enclosure.check(path, ["cs31"])
+    [result] = enclosure.check(path, ["cs31"], "ptap", UnitArray().spacing)
     assert not result.ok
     assert "no closed ptap ring" in result.problems[0]
 

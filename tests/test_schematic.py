@@ -23,8 +23,8 @@ def diffpair():
     for name, direction in [("INP", "in"), ("INN", "in"), ("OUTP", "out"),
                             ("OUTN", "out"), ("TAIL", "inout"), ("VSS", "inout")]:
         cell.port(name, direction)
-    cell.mos("M1", "sg13_lv_nmos", "OUTN", "INP", "TAIL", "VSS", 2e-6, 0.13e-6, ng=2)
-    cell.mos("M2", "sg13_lv_nmos", "OUTP", "INN", "TAIL", "VSS", 1.5e-6, 0.26e-6, ng=3)
+    cell.mos("M1", "sg13_lv_nmos", "OUTN", "INP", "TAIL", "VSS", 2.0, 0.13, ng=2)
+    cell.mos("M2", "sg13_lv_nmos", "OUTP", "INN", "TAIL", "VSS", 1.5, 0.26, ng=3)
     return cell
 
 
@@ -52,7 +52,7 @@ def test_port_order_follows_calls(tmp_path, home):
     cell = Schematic("order")
     for name in ["VSS", "OUT", "IN"]:
         cell.port(name)
-    cell.mos("M1", "sg13_hv_pmos", "OUT", "IN", "VSS", "VSS", 0.3e-6, 0.45e-6)
+    cell.mos("M1", "sg13_hv_pmos", "OUT", "IN", "VSS", "VSS", 0.3, 0.45)
     out = netlist(cell.write(tmp_path)["sch"], tmp_path / "order.spice")
     header, devices, _ = subckt(out)
     assert header[2:] == ["VSS", "OUT", "IN"]
@@ -63,8 +63,8 @@ def test_rppd_netlist(tmp_path, home):
     cell = Schematic("divider")
     for name in ["TOP", "MID", "VSS"]:
         cell.port(name)
-    cell.resistor("R1", "rppd", "TOP", "MID", 0.5e-6, 2e-6, segments=3, body="VSS")
-    cell.resistor("R2", "rppd", "MID", "VSS", 1e-6, 0.8e-6, body="VSS")
+    cell.resistor("R1", "rppd", "TOP", "MID", 0.5, 2.0, segments=3, body="VSS")
+    cell.resistor("R2", "rppd", "MID", "VSS", 1.0, 0.8, body="VSS")
     out = netlist(cell.write(tmp_path)["sch"], tmp_path / "divider.spice")
     _, devices, _ = subckt(out)
     assert devices == {
@@ -116,11 +116,11 @@ def test_garbled_schematic_raises(tmp_path, home):
 def test_unknown_model_raises():
     cell = Schematic("bad")
     with pytest.raises(SchematicError, match="model='nokit_nmos'"):
-        cell.mos("M1", "nokit_nmos", "D", "G", "S", "B", 1e-6, 0.13e-6)
+        cell.mos("M1", "nokit_nmos", "D", "G", "S", "B", 1.0, 0.13)
     with pytest.raises(SchematicError, match="model='rppd'"):
-        cell.mos("M1", "rppd", "D", "G", "S", "B", 1e-6, 0.13e-6)
+        cell.mos("M1", "rppd", "D", "G", "S", "B", 1.0, 0.13)
     with pytest.raises(SchematicError, match="model='sg13_lv_nmos'"):
-        cell.resistor("R1", "sg13_lv_nmos", "A", "B", 1e-6, 1e-6)
+        cell.resistor("R1", "sg13_lv_nmos", "A", "B", 1.0, 1.0)
 
 
 def test_repeated_names_raise():
@@ -128,9 +128,9 @@ def test_repeated_names_raise():
     cell.port("A")
     with pytest.raises(SchematicError, match="port A"):
         cell.port("A", "in")
-    cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1e-6, 0.13e-6)
+    cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1.0, 0.13)
     with pytest.raises(SchematicError, match="device M1"):
-        cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1e-6, 0.13e-6)
+        cell.mos("M1", "sg13_lv_nmos", "A", "A", "A", "A", 1.0, 0.13)
 
 
 def test_bad_values_raise():
@@ -138,24 +138,24 @@ def test_bad_values_raise():
     with pytest.raises(SchematicError, match="direction"):
         cell.port("A", "bidir")
     with pytest.raises(SchematicError, match="ng"):
-        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 1e-6, 0.13e-6, ng=0)
+        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 1.0, 0.13, ng=0)
     with pytest.raises(SchematicError, match="positive"):
-        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 0.0, 0.13e-6)
+        cell.mos("M1", "sg13_lv_nmos", "D", "G", "S", "B", 0.0, 0.13)
     with pytest.raises(SchematicError, match="net"):
-        cell.mos("M1", "sg13_lv_nmos", "D 1", "G", "S", "B", 1e-6, 0.13e-6)
+        cell.mos("M1", "sg13_lv_nmos", "D 1", "G", "S", "B", 1.0, 0.13)
     with pytest.raises(SchematicError, match="m must be 1"):
-        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, m=2)
+        cell.resistor("R1", "rppd", "A", "B", 1.0, 1.0, m=2)
     with pytest.raises(SchematicError, match="no parameter ng"):
-        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, ng=2)
+        cell.resistor("R1", "rppd", "A", "B", 1.0, 1.0, ng=2)
     with pytest.raises(SchematicError, match="segments"):
-        cell.resistor("R1", "rppd", "A", "B", 1e-6, 1e-6, segments=0)
+        cell.resistor("R1", "rppd", "A", "B", 1.0, 1.0, segments=0)
     with pytest.raises(SchematicError, match="port"):
         cell.write("unused")
 
 
 def test_no_m_above_one(tmp_path):
     cell = diffpair()
-    cell.resistor("R1", "rppd", "OUTP", "OUTN", 1e-6, 1e-6, m=1)
+    cell.resistor("R1", "rppd", "OUTP", "OUTN", 1.0, 1.0, m=1)
     text = cell.write(tmp_path)["sch"].read_text()
     assert "m=1" in text
     assert not [line for line in text.splitlines() if line.startswith("m=") and line != "m=1"]

@@ -120,10 +120,13 @@ def _check_cell(layout, name, kind, spacing):
 # Check
 # ---------------------------------------------------------------------------
 
-def check(gds_path, cells, kind="ptap", spacing=None):
+def check(gds_path, cells, kind, spacing):
+    """Check each cell against the ring kind and the design's ring spacing in um."""
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind {kind!r}, use one of {KINDS}")
-    spacing = kit.RULES["Act.b"] if spacing is None else float(spacing)
+    if spacing is None:
+        raise ValueError("spacing: the design's ring spacing must be given")
+    spacing = float(spacing)
     if not spacing > 0:
         raise ValueError(f"spacing must be positive, got {spacing}")
     cells = list(cells)
@@ -161,7 +164,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--kind", choices=KINDS, default="ptap")
-    parser.add_argument("--spacing", type=float, default=None, metavar="UM")
+    parser.add_argument("--spacing", type=float, required=True, metavar="UM",
+                        help="the design's ring spacing; device Activ closer to the ring fails")
     try:
         args = parser.parse_args(argv)
         results = check(args.gds, args.cells, args.kind, args.spacing)

@@ -1,50 +1,214 @@
 # ============================================================================
-# base.py    shared primitive behaviour: checks and view writing
+# base.py    primitive parameters, checks and view writing
 # ============================================================================
 
+import inspect
+import math
 import os
 import re
 import shutil
 import tempfile
+from dataclasses import MISSING, field, fields
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import kit
 
+VIEWS = ("gds", "sch", "sym", "spice")
+NAME_MOST = 64
+
 
 class ParameterError(ValueError):
     """Bad input: names the parameter and the allowed range."""
 
 
-def check_positive(name, value, least):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ParameterError(f"{name}: {value!r} must be a whole number of {least} or more")
-    if value < least:
-        raise ParameterError(f"{name}: {value} is below {least}, it must be a whole number of {least} or more")
+# ---------------------------------------------------------------------------
+# Parameter fields
+# ---------------------------------------------------------------------------
+# Lengths are held in um inside the library. The Python calls take metres
+# and the command takes a suffix or um, and both convert at the edge.
 
 
-def check_finger(w, fingers):
-    finger = w / fingers
-    if finger < kit.WMIN - 1e-9:
-        raise ParameterError(f"w: {w} um over {fingers} fingers gives {finger:.3f} um a finger, below {kit.WMIN} um")
-    if not kit.contacted(finger):
-        raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+def length(default, least, most, about, option=True):
+    return field(default=default, metadata=dict(kind="length", least=least, most=most, about=about, option=option))
 
 
-def check_name(name):
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
-        raise ParameterError(f"name: {name!r} is not an identifier (a letter, then letters, digits or underscores)")
+def count(default, least, most, about, option=True):
+    return field(default=default, metadata=dict(kind="count", least=least, most=most, about=about, option=option))
+
+
+def choice(default, choices, about, option=True):
+    return field(default=default, metadata=dict(kind="choice", choices=tuple(choices), about=about, option=option))
+
+
+def counts(least, most, about):
+    return field(default=None, metadata=dict(kind="counts", least=least, most=most, about=about, option=True))
+
+
+def current(default, least, most, about):
+    return field(default=default, metadata=dict(kind="current", least=least, most=most, about=about, option=False))
+
+
+def cell_name(about):
+    return field(default=None, metadata=dict(kind="name", about=about, option=True))
+
+
+def show(value):
+    return f"{value:g}" if isinstance(value, float) else repr(value) if isinstance(value, str) else str(value)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def allowed(meta):
+    """The allowed range of a parameter, as the messages and --help give it."""
+    kind = meta["kind"]
+    if kind == "length":
+        return f"{show(meta['least'])} to {show(meta['most'])} um"
+    if kind == "current":
+        return f"{show(meta['least'])} to {show(meta['most'])} mA"
+    if kind == "count":
+        return f"a whole number from {meta['least']} to {meta['most']}"
+    if kind == "counts":
+        return f"counts from {meta['least']} to {meta['most']}"
+    if kind == "choice":
+        return f"one of {', '.join(meta['choices'])}"
+    return f"an identifier of at most {NAME_MOST} characters (a letter, then letters, digits or underscores)"
+
+
+def check_field(name, meta, value):
+    kind = meta["kind"]
+    if kind in ("length", "current"):
+        unit = "um" if kind == "length" else "mA"
+        if not is_number(value) or not math.isfinite(value):
+            raise ParameterError(f"{name}: {value!r} is not a finite number, it must be {allowed(meta)}")
+        if not meta["least"] - 1e-9 <= value <= meta["most"] + 1e-9:
+            side = "below" if value < meta["least"] else "above"
+            raise ParameterError(f"{name}: {show(float(value))} {unit} is {side} the range, "
+                                 f"it must be {allowed(meta)}")
+    elif kind == "count":
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise ParameterError(f"{name}: {value!r} is not whole, it must be {allowed(meta)}")
+        if not meta["least"] <= value <= meta["most"]:
+            side = "below" if value < meta["least"] else "above"
+            raise ParameterError(f"{name}: {value} is {side} the range, it must be {allowed(meta)}")
+    elif kind == "choice":
+        if value not in meta["choices"]:
+            raise ParameterError(f"{name}: {value!r} is not {allowed(meta)}")
+    elif kind == "counts":
+        if value is None:
+            return
+        if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)):
+            raise ParameterError(f"{name}: {value!r} is not a list of counts, it must be {allowed(meta)}")
+        if not value:
+            raise ParameterError(f"{name}: an empty list holds no group, it must be {allowed(meta)}")
+        for entry in value:
+            if not isinstance(entry, int) or isinstance(entry, bool) or not meta["least"] <= entry <= meta["most"]:
+                raise ParameterError(f"{name}: {entry!r} in {list(value)} is not {allowed(meta)}")
+    elif kind == "name":
+        if value is None:
+            return
+        if not isinstance(value, str) or len(value) > NAME_MOST or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", value):
+            raise ParameterError(f"{name}: {value!r} is not {allowed(meta)}")
 
 
 def check_length(name, value, flavour):
     least = kit.LMIN[flavour]
     if value < least - 1e-9:
-        raise ParameterError(f"{name}: {value} um is below the {flavour} minimum of {least} um")
+        raise ParameterError(f"{name}: {show(float(value))} um is below the {flavour} minimum, "
+                             f"it must be at least {least} um")
+
+
+def check_finger(w, fingers, least=kit.WMIN):
+    finger = w / fingers
+    if finger < least - 1e-9:
+        raise ParameterError(f"w: {show(float(w))} um over {fingers} fingers gives {finger:.3f} um a finger, "
+                             f"it must be at least {least} um a finger")
+    if not kit.contacted(finger):
+        raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+
+
+# ---------------------------------------------------------------------------
+# Primitive
+# ---------------------------------------------------------------------------
 
 
 class Primitive:
-    """A generator: parameters in, GDS, schematic, symbol and netlist out."""
+    """A generator: parameters in, GDS, schematic, symbol and netlist out.
+
+    Subclasses are frozen dataclasses whose fields carry their defaults and
+    allowed ranges. command names the primitive in the pocsteer command,
+    function in the Python calls, and cells lists the cells that the prims
+    sign-off builds, each with its parameters in um.
+    """
+
+    command = None
+    function_name = None
+    cells = {}
+    ring_kind = None
+
+    def __post_init__(self):
+        for item in fields(self):
+            if "kind" in item.metadata:
+                check_field(item.name, item.metadata, getattr(self, item.name))
+
+    # -----------------------------------------------------------------------
+    # Parameters
+    # -----------------------------------------------------------------------
+
+    @classmethod
+    def parameters(cls):
+        """The fields that a user sets, in call order."""
+        return [item for item in fields(cls) if item.metadata.get("option")]
+
+    @classmethod
+    def call_signature(cls):
+        items = []
+        for item in cls.parameters():
+            default = item.default
+            if item.metadata["kind"] == "length":
+                default = default * 1e-6
+            items.append(inspect.Parameter(item.name, inspect.Parameter.POSITIONAL_OR_KEYWORD, default=default))
+        return inspect.Signature(items)
+
+    @classmethod
+    def from_call(cls, *args, **options):
+        """The primitive from a Python call, with lengths in metres."""
+        bound = cls.call_signature().bind(*args, **options)
+        given = dict(bound.arguments)
+        for item in cls.parameters():
+            value = given.get(item.name, MISSING)
+            if value is MISSING:
+                continue
+            if item.metadata["kind"] == "length":
+                if not is_number(value) or not math.isfinite(value):
+                    raise ParameterError(f"{item.name}: {value!r} is not a finite length in metres, "
+                                         f"it must be {allowed(item.metadata)}")
+                given[item.name] = round(value * 1e6, 4)
+            elif item.metadata["kind"] == "counts" and isinstance(value, list):
+                given[item.name] = tuple(value)
+        return cls(**given)
+
+    @classmethod
+    def function(cls):
+        """The Python call of this primitive, with lengths in metres."""
+
+        def make(*args, **options):
+            return cls.from_call(*args, **options)
+
+        make.__name__ = make.__qualname__ = cls.function_name
+        make.__signature__ = cls.call_signature()
+        lines = [f"{(cls.__doc__ or '').strip()} Lengths are in metres.", ""]
+        for item in cls.parameters():
+            lines.append(f"{item.name}: {item.metadata['about']}, {allowed(item.metadata)}")
+        make.__doc__ = "\n".join(lines)
+        return make
+
+    # -----------------------------------------------------------------------
+    # Views
+    # -----------------------------------------------------------------------
 
     def draw(self, layout):
         raise NotImplementedError
@@ -59,14 +223,19 @@ class Primitive:
         return layout, top
 
     def write(self, folder):
-        """Write every view into folder through a temporary folder."""
+        """Write every view into folder through a temporary folder beside it.
+
+        Other files in the folder are kept. A run that fails or is stopped
+        removes its temporary folder and any parent folder that it made.
+        """
         from ..schematic import Schematic, netlist
 
-        folder = Path(folder)
+        folder = output_folder(folder, self.name)
         layout, top = self.layout()
-        folder.parent.mkdir(parents=True, exist_ok=True)
-        work = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+        made = make_parents(folder.parent)
+        work = None
         try:
+            work = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
             options = db.SaveLayoutOptions()
             options.add_cell(top.cell_index())
             layout.write(str(work / f"{self.name}.gds"), options)
@@ -82,15 +251,73 @@ class Primitive:
             spice.write_text(spice.read_text().replace(str(work), str(folder)))
 
             if folder.exists():
+                output_folder(folder, self.name)
                 for item in work.iterdir():
-                    target = folder / item.name
-                    if target.is_dir():
-                        shutil.rmtree(target)
-                    os.replace(item, target)
-                shutil.rmtree(work)
+                    os.replace(item, folder / item.name)
+                work.rmdir()
             else:
                 os.replace(work, folder)
+        except OSError as error:
+            _undo(work, made)
+            raise ParameterError(f"output: cannot write {folder}: {error.strerror or error}, "
+                                 "it must be a folder that can be made and written") from error
         except BaseException:
-            shutil.rmtree(work, ignore_errors=True)
+            _undo(work, made)
             raise
         return folder
+
+
+# ---------------------------------------------------------------------------
+# Output folder
+# ---------------------------------------------------------------------------
+
+
+def output_folder(folder, name):
+    """The output folder as an absolute path, refused if views cannot go there."""
+    if folder is None or (isinstance(folder, str) and not folder.strip()):
+        raise ParameterError("output: an empty path names no folder, it must name a folder to write the views into")
+    folder = Path(os.path.abspath(folder))
+    if folder.exists() and not folder.is_dir():
+        raise ParameterError(f"output: {folder} is a file, it must be a folder or a path that can be made")
+    if folder == folder.parent:
+        raise ParameterError(f"output: {folder} is the root folder, it must be a folder below it")
+    if folder.is_dir():
+        for view in VIEWS:
+            target = folder / f"{name}.{view}"
+            if target.is_symlink() or (target.exists() and not target.is_file()):
+                raise ParameterError(f"output: {target} is not a plain file, so the {view} view cannot replace it; "
+                                     "it must be a folder whose view names are free or plain files")
+    parent = folder.parent
+    while not parent.exists():
+        parent = parent.parent
+    if not parent.is_dir():
+        raise ParameterError(f"output: {parent} is a file, it must be a folder or a path that can be made")
+    return folder
+
+
+def make_parents(folder):
+    """Make folder and its missing parents; returns those made, deepest first."""
+    missing = []
+    while not folder.exists():
+        missing.append(folder)
+        folder = folder.parent
+    made = []
+    try:
+        for path in reversed(missing):
+            path.mkdir()
+            made.insert(0, path)
+    except OSError as error:
+        _undo(None, made)
+        raise ParameterError(f"output: cannot make {path}: {error.strerror or error}, "
+                             "it must be a folder that can be made and written") from error
+    return made
+
+
+def _undo(work, made):
+    if work is not None:
+        shutil.rmtree(work, ignore_errors=True)
+    for path in made:
+        try:
+            path.rmdir()
+        except OSError:
+            break

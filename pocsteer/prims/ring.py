@@ -6,62 +6,38 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import devices
+from .. import devices, draw
 from ..draw import Canvas
-from .base import Primitive, ParameterError, check_name
+from .base import Primitive, cell_name, choice, length
 
-KINDS = ("ptap", "ntap")
-
-
-def draw_ring(canvas, outer, width, kind):
-    """A closed tap ring of Activ, implant, contacts and Metal1 inside outer."""
-    if kind not in KINDS:
-        raise ParameterError(f"ring: {kind!r} is not one of {', '.join(KINDS)}")
-    sides = [
-        (outer.left, outer.bottom, outer.right, outer.bottom + width),
-        (outer.left, outer.top - width, outer.right, outer.top),
-        (outer.left, outer.bottom + width, outer.left + width, outer.top - width),
-        (outer.right - width, outer.bottom + width, outer.right, outer.top - width),
-    ]
-    implant = "pSD" if kind == "ptap" else "nSD"
-    for x1, y1, x2, y2 in sides:
-        canvas.box("Activ", x1, y1, x2, y2)
-        canvas.box("Metal1", x1, y1, x2, y2)
-    for x1, y1, x2, y2 in sides[:2]:
-        canvas.contacts(x1, y1, x2, y2)
-    for x1, y1, x2, y2 in sides[2:]:
-        canvas.contacts(x1, y1 + 0.3, x2, y2 - 0.3)
-    grow = 0.03
-    canvas.box(implant, outer.left - grow, outer.bottom - grow, outer.right + grow, outer.bottom + width + grow)
-    canvas.box(implant, outer.left - grow, outer.top - width - grow, outer.right + grow, outer.top + grow)
-    canvas.box(implant, outer.left - grow, outer.bottom, outer.left + width + grow, outer.top)
-    canvas.box(implant, outer.right - width - grow, outer.bottom, outer.right + grow, outer.top)
-    if kind == "ntap":
-        well = 0.31
-        canvas.box("NWell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
-        inner = db.DBox(outer.left + width + well, outer.bottom + width + well,
-                        outer.right - width - well, outer.top - width - well)
-        return inner
-    return outer
+# Ringed device and its place, um
+DEVICE_W = 1.0
+DEVICE_L = 0.13
+DEVICE_INSET = 1.5
+DEVICE_WELL = 1.0
 
 
 @dataclass(frozen=True)
 class Ring(Primitive):
     """A guard ring around a one-finger transistor whose bulk is the ring."""
 
-    kind: str = "ptap"
-    width: float = 0.8
-    spacing: float = 1.0
-    name: str = "ring"
+    command = "ring"
+    function_name = "ring"
+    cells = {"ring": {}, "ringn": {"kind": "ntap"}}
+
+    kind: str = choice("ptap", draw.RING_KINDS, "tap kind of the ring")
+    width: float = length(0.8, 0.46, 10.0, "ring width")
+    spacing: float = length(1.0, 0.3, 10.0, "space inside the ring, before the device inset")
+    name: str = cell_name("cell name, ring by default")
 
     def __post_init__(self):
-        if self.kind not in KINDS:
-            raise ParameterError(f"kind: {self.kind!r} is not one of {', '.join(KINDS)}")
-        if self.width < 0.46:
-            raise ParameterError(f"width: {self.width} um is below 0.46 um, the narrowest contacted ring")
-        if self.spacing < 0.3:
-            raise ParameterError(f"spacing: {self.spacing} um is below 0.3 um")
-        check_name(self.name)
+        super().__post_init__()
+        if self.name is None:
+            object.__setattr__(self, "name", "ring")
+
+    @property
+    def ring_kind(self):
+        return self.kind
 
     @property
     def net(self):
@@ -76,7 +52,7 @@ class Ring(Primitive):
         return ["D", "G", "S", self.net]
 
     def draw(self, layout):
-        device = devices.mos(self.model, 1.0, 0.13, 1)
+        device = devices.mos(self.model, DEVICE_W, DEVICE_L, 1)
         cell = device.load_into(layout)
         box = cell.bbox().to_dtype(layout.dbu)
         (left_x, strip_y), (right_x, _) = device.strips()
@@ -84,7 +60,7 @@ class Ring(Primitive):
 
         top = layout.create_cell(self.name)
         canvas = Canvas(layout, top)
-        inset = self.width + self.spacing + 1.5
+        inset = self.width + self.spacing + DEVICE_INSET
         top.insert(db.CellInstArray(cell.cell_index(),
                                     db.Trans(canvas.dbu(inset - box.left), canvas.dbu(inset - box.bottom))))
         x0 = inset - box.left
@@ -95,14 +71,14 @@ class Ring(Primitive):
 
         outer = db.DBox(0, 0, 2 * inset + box.width(), 2 * inset + box.height())
         if self.kind == "ntap":
-            well = 1.0
+            well = DEVICE_WELL
             canvas.box("NWell", inset - well, inset - well, inset + box.width() + well, inset + box.height() + well)
-            outer = db.DBox(-1.0, -1.0, outer.right + 1.0, outer.top + 1.0)
-        draw_ring(canvas, outer, self.width, self.kind)
+            outer = db.DBox(-well, -well, outer.right + well, outer.top + well)
+        canvas.ring(outer, self.width, self.kind)
         canvas.pin("Metal1", self.net, outer.left, outer.bottom, outer.right, outer.bottom + self.width)
         return top
 
     def schematic(self, sheet):
         for port in self.ports:
             sheet.port(port, "inout")
-        sheet.mos("M1", self.model, "D", "G", "S", self.net, 1e-6, 0.13e-6, 1)
+        sheet.mos("M1", self.model, "D", "G", "S", self.net, DEVICE_W, DEVICE_L, 1)

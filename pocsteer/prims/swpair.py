@@ -3,13 +3,14 @@
 # ============================================================================
 
 from dataclasses import dataclass, field
+from math import ceil
 
 import klayout.db as db
 
 from .. import devices, kit
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_finger, check_length, check_name, check_positive
-from .ring import draw_ring
+from .base import Primitive, ParameterError, cell_name, check_finger, check_length, choice, count, current, length
+from .ring import Ring
 
 FLAVOURS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
 
@@ -21,34 +22,39 @@ FINGER_GAP = 0.60
 STRIP = 0.26
 LINE_SPACE = 0.40
 LINE_LEAST = 0.40
-RING_WIDTH = 0.80
-RING_SPACE = 0.60
+STRIP_MA = STRIP * kit.CURRENT_MA_PER_UM["Metal1"]
 
 
 @dataclass(frozen=True)
 class SwitchPair(Primitive):
-    w: float = 2.0
-    l: float = 0.13
-    fingers: int = 4
-    flavour: str = "lv"
-    current_ma: float = 0.826
-    name: str = None
-    wires: list = field(default_factory=list, compare=False, repr=False)
+    """The differential switch pair."""
+
+    command = "swpair"
+    function_name = "switch_pair"
+    cells = {"sw1": {}, "sw1hv": {"w": 4.0, "l": 0.45, "flavour": "hv"}}
+
+    w: float = length(2.0, kit.WMIN, 200.0, "total width of each side")
+    l: float = length(0.13, kit.LMIN["lv"], 10.0, "length, at least 0.45 um for hv")
+    fingers: int = count(4, 1, 64, "fingers of each side, each carrying at most 0.26 mA")
+    flavour: str = choice("lv", FLAVOURS, "device flavour")
+    spacing: float = length(0.6, 0.3, 10.0, "space from the devices to the guard ring")
+    name: str = cell_name("cell name, sw1 by default")
+    current_ma: float = current(0.826, 0.001, 64 * STRIP_MA, "segment current that the wires are sized for")
+    wires: list = field(default_factory=list, init=False, compare=False, repr=False)
 
     def __post_init__(self):
-        if self.flavour not in FLAVOURS:
-            raise ParameterError(f"flavour: {self.flavour!r} is not one of {', '.join(FLAVOURS)}")
-        check_positive("fingers", self.fingers, 1)
+        super().__post_init__()
         check_length("l", self.l, self.flavour)
         check_finger(self.w, self.fingers)
-        if self.current_ma <= 0:
-            raise ParameterError(f"current: {self.current_ma} mA must be above 0")
-        if self.current_ma / self.fingers > STRIP * kit.CURRENT_MA_PER_UM["Metal1"]:
-            raise ParameterError(f"current: {self.current_ma} mA over {self.fingers} fingers exceeds "
-                                 f"{STRIP * kit.CURRENT_MA_PER_UM['Metal1']:.2f} mA a finger on Metal1")
+        least = ceil(self.current_ma / STRIP_MA - 1e-9)
+        if self.fingers < least:
+            raise ParameterError(f"fingers: {self.fingers} fingers carry {self.current_ma / self.fingers:.3f} mA each "
+                                 f"of {self.current_ma} mA, above the {STRIP_MA:.2f} mA of a {STRIP} um Metal1 strip, "
+                                 f"so fingers must be from {least} to 64")
         if self.name is None:
             object.__setattr__(self, "name", "sw1")
-        check_name(self.name)
+
+    ring_kind = "ptap"
 
     @property
     def model(self):
@@ -77,6 +83,8 @@ class SwitchPair(Primitive):
 
         top = layout.create_cell(self.name)
         canvas = Canvas(layout, top)
+        ring_width = Ring.width
+        strip_enclosure = (STRIP - kit.RULES["V1.a"]) / 2
         pitch = kit.snap(box.width() + FINGER_GAP)
         owners = ["dummy"] + self.order() + ["dummy"]
 
@@ -92,9 +100,9 @@ class SwitchPair(Primitive):
         for net in ("GP", "GN"):
             above[net] = (y, y + LINE_LEAST)
             y += LINE_LEAST + LINE_SPACE
-        ring_box = db.DBox(-RING_SPACE - RING_WIDTH, below["DN"][0] - RING_SPACE - RING_WIDTH,
-                           len(owners) * pitch - FINGER_GAP + RING_SPACE + RING_WIDTH,
-                           above["GN"][1] + RING_SPACE + RING_WIDTH)
+        ring_box = db.DBox(-self.spacing - ring_width, below["DN"][0] - self.spacing - ring_width,
+                           len(owners) * pitch - FINGER_GAP + self.spacing + ring_width,
+                           above["GN"][1] + self.spacing + ring_width)
 
         first = pitch
         last = (len(owners) - 2) * pitch + box.width()
@@ -111,8 +119,8 @@ class SwitchPair(Primitive):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(canvas.dbu(x), 0)))
             if owner == "dummy":
                 for strip in (left_x, right_x):
-                    canvas.box("Metal1", x + strip - half, ring_box.bottom + RING_WIDTH / 2, x + strip + half, strip_y)
-                canvas.box("Metal1", x + gate_x - half, gate_y, x + gate_x + half, ring_box.top - RING_WIDTH / 2)
+                    canvas.box("Metal1", x + strip - half, ring_box.bottom + ring_width / 2, x + strip + half, strip_y)
+                canvas.box("Metal1", x + gate_x - half, gate_y, x + gate_x + half, ring_box.top - ring_width / 2)
                 continue
 
             drain = "DP" if owner == "P" else "DN"
@@ -121,15 +129,15 @@ class SwitchPair(Primitive):
                 y1, y2 = below[net]
                 canvas.wire("Metal1", x + strip - half, y1, x + strip + half, strip_y, net,
                             self.current_ma / self.fingers)
-                canvas.vias("Via1", x + strip - half, y1, x + strip + half, y2, enclosure=0.035)
+                canvas.vias("Via1", x + strip - half, y1, x + strip + half, y2, enclosure=strip_enclosure)
             y1, y2 = above[gate]
             canvas.box("Metal1", x + gate_x - half, gate_y, x + gate_x + half, y2)
-            canvas.vias("Via1", x + gate_x - half, y1, x + gate_x + half, y2, enclosure=0.035)
+            canvas.vias("Via1", x + gate_x - half, y1, x + gate_x + half, y2, enclosure=strip_enclosure)
 
-        draw_ring(canvas, ring_box, RING_WIDTH, "ptap")
-        canvas.pin("Metal1", "B", ring_box.left, ring_box.bottom, ring_box.right, ring_box.bottom + RING_WIDTH)
+        canvas.ring(ring_box, ring_width, "ptap")
+        canvas.pin("Metal1", "B", ring_box.left, ring_box.bottom, ring_box.right, ring_box.bottom + ring_width)
         if self.flavour == "hv":
-            margin = 0.4
+            margin = kit.MARGINS["TGO.c"]
             canvas.box("ThickGateOx", ring_box.left - margin, ring_box.bottom - margin,
                        ring_box.right + margin, ring_box.top + margin)
         self.wires.clear()
@@ -143,8 +151,8 @@ class SwitchPair(Primitive):
     def schematic(self, sheet):
         for port in self.ports:
             sheet.port(port, "inout")
-        finger = round(self.w / self.fingers, 4) * 1e-6
-        length = self.l * 1e-6
+        finger = round(self.w / self.fingers, 4)
+        length = self.l
         counts = {"P": 0, "N": 0}
         for owner in self.order():
             counts[owner] += 1

@@ -3,15 +3,18 @@
 # ============================================================================
 
 from dataclasses import dataclass, field, replace
+from functools import cached_property
 
 import klayout.db as db
 
 from .. import devices, kit, placement
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, check_finger, check_length, check_name, check_positive
-from .ring import draw_ring
+from .base import (Primitive, ParameterError, cell_name, check_finger, choice, count, counts, current,
+                   length)
+from .ring import Ring
 
 UNIT_CURRENT_MA = 3.2 / 31
+UNITS_MOST = 1023
 
 # ---------------------------------------------------------------------------
 # Site geometry, um
@@ -27,52 +30,85 @@ BUS_WIDTH = 1.00
 BUS_SPACE = 0.60
 SEGMENT_SPACE = 0.80
 STRAP_WIDTH = 2.00
-RING_WIDTH = 0.80
+STRIP = 0.26
+FINGER_LEAST = 0.15
 
 
 @dataclass(frozen=True)
 class UnitArray(Primitive):
-    units: int = 31
-    pattern: str = "centroid"
-    dummies: int = 1
-    ring: str = "ptap"
-    groups: tuple = None
-    w: float = 48.0
-    l: float = 2.0
-    fingers: int = 8
-    spacing: float = 1.0
-    name: str = None
-    unit_ma: float = UNIT_CURRENT_MA
-    wires: list = field(default_factory=list, compare=False, repr=False)
+    """The unit current-source array."""
+
+    command = "unitarray"
+    function_name = "unit_array"
+    cells = {"cs31": {}, "cs31seg": {"groups": (8, 8, 8, 4, 2, 1)}, "cs127": {"units": 127}}
+
+    units: int = count(31, 1, UNITS_MOST, "unit current sources")
+    pattern: str = choice("centroid", placement.PATTERNS, "placement of the groups")
+    dummies: int = count(1, 0, 4, "rings of dummy units around the core")
+    ring: str = choice("ptap", ("ptap", "none"), "guard ring")
+    groups: tuple = counts(1, UNITS_MOST, "units of each drain port, adding up to units, binary by default")
+    w: float = length(48.0, kit.WMIN, 200.0, "total width of a unit")
+    l: float = length(2.0, kit.LMIN["hv"], 20.0, "length of a unit")
+    fingers: int = count(8, 1, 32, "fingers of a unit")
+    spacing: float = length(1.0, 0.3, 10.0, "space from the tap rows to the guard ring")
+    name: str = cell_name("cell name, cs and the unit count by default")
+    unit_ma: float = current(UNIT_CURRENT_MA, 0.001, 1.0, "unit current that the wires are sized for")
+    wires: list = field(default_factory=list, init=False, compare=False, repr=False)
 
     def __post_init__(self):
-        check_positive("units", self.units, 1)
-        check_positive("dummies", self.dummies, 0)
-        if self.ring not in ("ptap", "none"):
-            raise ParameterError(f"ring: {self.ring!r} is not one of ptap, none")
-        if self.pattern not in placement.PATTERNS:
-            raise ParameterError(f"pattern: {self.pattern!r} is not one of {', '.join(placement.PATTERNS)}")
-        check_positive("fingers", self.fingers, 1)
-        check_length("l", self.l, "hv")
-        check_finger(self.w, self.fingers)
-        groups = tuple(self.groups) if self.groups else tuple(placement.default_groups(self.units))
-        if any(group < 1 for group in groups) or sum(groups) != self.units:
-            raise ParameterError(f"groups: {list(groups)} must be counts of 1 or more adding up to units = {self.units}")
-        object.__setattr__(self, "groups", groups)
+        super().__post_init__()
+        check_finger(self.w, self.fingers, FINGER_LEAST)
+        if self.groups is None:
+            object.__setattr__(self, "groups", tuple(placement.default_groups(self.units)))
+        else:
+            object.__setattr__(self, "groups", tuple(self.groups))
+        if sum(self.groups) != self.units:
+            raise ParameterError(f"groups: {list(self.groups)} adds up to {sum(self.groups)}, "
+                                 f"it must be counts of 1 or more adding up to units = {self.units}")
         if self.name is None:
             object.__setattr__(self, "name", f"cs{self.units}")
-        check_name(self.name)
         try:
-            self.grid()
+            self.placed
         except placement.PlacementError as error:
-            raise ParameterError(str(error)) from error
+            raise ParameterError(f"groups: {list(self.groups)} cannot be placed, {error}; on the centroid pattern "
+                                 "the odd unit of each odd group must sit near the centre, which takes "
+                                 "at most four one-unit groups") from error
+
+        # Source bars carry half of their row each way
+        row_units = max(sum(1 for group in row if group is not None) for row in self.sites)
+        needed = width_for(row_units * self.unit_ma / 2, "Metal2", kit.RULES["Mn.a"])
+        if SOURCE_BAR[1] - SOURCE_BAR[0] < needed:
+            raise ParameterError(f"units: a row of {row_units} units needs a {needed} um source bar, more than "
+                                 f"the {SOURCE_BAR[1] - SOURCE_BAR[0]:.2f} um drawn, so units must be fewer")
 
     def grouped(self, groups, name=None):
         """The same array regrouped, with device, pattern, dummies and ring kept."""
-        return replace(self, groups=tuple(groups), name=name or self.name, wires=[])
+        if isinstance(groups, list):
+            groups = tuple(groups)
+        return replace(self, groups=groups, name=name or self.name)
 
     def grid(self):
+        return self.placed
+
+    @cached_property
+    def placed(self):
+        """Core rows, core columns and the core grid of group indices."""
         return placement.place(self.units, list(self.groups), self.pattern)
+
+    @cached_property
+    def sites(self):
+        """The core padded with the dummy rings, None on every dummy site."""
+        rows, columns, core = self.placed
+        pad = self.dummies
+        sites = [[None] * (columns + 2 * pad) for _ in range(rows + 2 * pad)]
+        for row in range(rows):
+            for column in range(columns):
+                sites[row + pad][column + pad] = core[row][column]
+        return sites
+
+    @property
+    def ring_kind(self):
+        return None if self.ring == "none" else self.ring
 
     @property
     def ports(self):
@@ -83,14 +119,10 @@ class UnitArray(Primitive):
     # -----------------------------------------------------------------------
 
     def draw(self, layout):
-        rows, columns, core = self.grid()
-        pad = self.dummies
-        total_rows = rows + 2 * pad
-        total_columns = columns + 2 * pad
-        sites = [[None] * total_columns for _ in range(total_rows)]
-        for row in range(rows):
-            for column in range(columns):
-                sites[row + pad][column + pad] = core[row][column]
+        sites = self.sites
+        total_rows = len(sites)
+        total_columns = len(sites[0])
+        ring_width = Ring.width
 
         device = devices.mos("sg13_hv_nmos", self.w, self.l, self.fingers)
         device_cell = device.load_into(layout)
@@ -113,7 +145,8 @@ class UnitArray(Primitive):
         pitch_y = kit.snap(device_bottom + gate_bar[1] + TAP_GAP)
         pitch_x = kit.snap(activ.width() + COLUMN_GAP)
         x0 = -activ.left
-        strip_half = 0.13
+        strip_half = STRIP / 2
+        strip_enclosure = (STRIP - kit.RULES["V1.a"]) / 2
 
         unit_current = self.unit_ma
         row_units = [sum(1 for group in row if group is not None) for row in sites]
@@ -140,7 +173,7 @@ class UnitArray(Primitive):
                     canvas.box("Metal1", origin_x + x - strip_half, base_y + TAP_HEIGHT / 2,
                                origin_x + x + strip_half, activ_bottom + 0.2)
                     canvas.vias("Via1", origin_x + x - strip_half, base_y + SOURCE_BAR[0],
-                                origin_x + x + strip_half, base_y + SOURCE_BAR[1], enclosure=0.035)
+                                origin_x + x + strip_half, base_y + SOURCE_BAR[1], enclosure=strip_enclosure)
 
                 if group is None:
                     # Dummy gate tied up to the next tap row
@@ -150,22 +183,23 @@ class UnitArray(Primitive):
 
                 # Gate bar to the row's gate line
                 canvas.vias("Via1", origin_x + activ.left + 0.36, gate_low,
-                            origin_x + activ.right - 0.36, gate_high, enclosure=0.06)
+                            origin_x + activ.right - 0.36, gate_high)
 
                 # Drain bar
                 canvas.box("Metal2", origin_x + activ.left, base_y + DRAIN_BAR[0],
                            origin_x + activ.right, base_y + DRAIN_BAR[1])
                 for x in drains:
                     canvas.vias("Via1", origin_x + x - strip_half, base_y + DRAIN_BAR[0],
-                                origin_x + x + strip_half, base_y + DRAIN_BAR[1], enclosure=0.035)
+                                origin_x + x + strip_half, base_y + DRAIN_BAR[1], enclosure=strip_enclosure)
 
         # Tap rows and source bars
         left_edge = -COLUMN_GAP / 2
         right_edge = total_columns * pitch_x - COLUMN_GAP / 2
+        grow = kit.RULES["pSD.c1"]
         for row in range(total_rows + 1):
             base_y = row * pitch_y
             canvas.box("Activ", left_edge, base_y, right_edge, base_y + TAP_HEIGHT)
-            canvas.box("pSD", left_edge - 0.03, base_y - 0.03, right_edge + 0.03, base_y + TAP_HEIGHT + 0.03)
+            canvas.box("pSD", left_edge - grow, base_y - grow, right_edge + grow, base_y + TAP_HEIGHT + grow)
             canvas.contacts(left_edge, base_y, right_edge, base_y + TAP_HEIGHT)
             canvas.box("Metal1", left_edge, base_y, right_edge, base_y + TAP_HEIGHT)
         for row in range(total_rows):
@@ -174,15 +208,11 @@ class UnitArray(Primitive):
             canvas.wire("Metal2", left_edge, base_y + SOURCE_BAR[0], right_edge, base_y + SOURCE_BAR[1],
                         "VSS", row_ma)
         array_top = total_rows * pitch_y + TAP_HEIGHT
-        needed = width_for(max(row_units) * unit_current / 2, "Metal2", 0.2)
-        if SOURCE_BAR[1] - SOURCE_BAR[0] < needed:
-            raise ParameterError(f"units: a row of {max(row_units)} units needs a {needed} um source bar, "
-                                 f"more than the {SOURCE_BAR[1] - SOURCE_BAR[0]:.2f} um drawn")
 
         # Gate lines
         core_rows = [row for row in range(total_rows) if row_units[row]]
         strap_width = width_for(self.units * unit_current / 2, "Metal3", STRAP_WIDTH)
-        gate_x = left_edge - RING_WIDTH - self.spacing - strap_width - 3 * BUS_SPACE - BUS_WIDTH
+        gate_x = left_edge - ring_width - self.spacing - strap_width - 3 * BUS_SPACE - BUS_WIDTH
         for row in core_rows:
             origin_y = row * pitch_y + device_bottom
             canvas.box("Metal2", gate_x, origin_y + gate_bar[0], right_edge, origin_y + gate_bar[1])
@@ -195,12 +225,12 @@ class UnitArray(Primitive):
         canvas.pin("Metal3", "G", gate_x, gate_low, gate_x + BUS_WIDTH, gate_high)
 
         # Guard ring and supply straps
-        ring_box = db.DBox(left_edge - self.spacing - RING_WIDTH, -self.spacing - RING_WIDTH,
-                           right_edge + self.spacing + RING_WIDTH, array_top + self.spacing + RING_WIDTH)
+        ring_box = db.DBox(left_edge - self.spacing - ring_width, -self.spacing - ring_width,
+                           right_edge + self.spacing + ring_width, array_top + self.spacing + ring_width)
         if self.ring == "ptap":
-            draw_ring(canvas, ring_box, RING_WIDTH, "ptap")
-        for side in (left_edge - self.spacing - RING_WIDTH, right_edge + self.spacing):
-            strap_x1 = side - (strap_width - RING_WIDTH) / 2
+            canvas.ring(ring_box, ring_width, "ptap")
+        for side in (left_edge - self.spacing - ring_width, right_edge + self.spacing):
+            strap_x1 = side - (strap_width - ring_width) / 2
             strap_x2 = strap_x1 + strap_width
             canvas.box("Metal1", strap_x1, ring_box.bottom, strap_x2, ring_box.top)
             canvas.wire("Metal3", strap_x1, ring_box.bottom, strap_x2, ring_box.top, "VSS",
@@ -251,12 +281,12 @@ class UnitArray(Primitive):
         for index, group in enumerate(self.groups):
             seg_low, seg_high = segment_rows[index]
             low, high = spans[index]
-            pin_x = right_edge + self.spacing + RING_WIDTH + 2.0
+            pin_x = right_edge + self.spacing + ring_width + 2.0
             canvas.wire("Metal4", low, seg_low, pin_x + 2.0, seg_high, f"D{index}", group * unit_current)
             canvas.pin("Metal4", f"D{index}", pin_x, seg_low, pin_x + 2.0, seg_high)
 
         # Thick-oxide cover for the whole array
-        margin = 0.4
+        margin = kit.MARGINS["TGO.c"]
         canvas.box("ThickGateOx", ring_box.left - margin, ring_box.bottom - margin,
                    ring_box.right + margin, ring_box.top + margin)
         self.wires.extend(canvas.wires)
@@ -269,24 +299,18 @@ class UnitArray(Primitive):
     def schematic(self, sheet):
         for port in self.ports:
             sheet.port(port, "inout")
-        rows, columns, core = self.grid()
-        pad = self.dummies
-        total_rows = rows + 2 * pad
-        total_columns = columns + 2 * pad
         count = 0
         dummy = 0
-        for row in range(total_rows):
-            for column in range(total_columns):
-                inside = pad <= row < rows + pad and pad <= column < columns + pad
-                group = core[row - pad][column - pad] if inside else None
+        for line in self.sites:
+            for group in line:
                 if group is None:
                     dummy += 1
                     sheet.mos(f"MD{dummy}", "sg13_hv_nmos", "VSS", "VSS", "VSS", "VSS",
-                              self.w * 1e-6, self.l * 1e-6, self.fingers)
+                              self.w, self.l, self.fingers)
                 else:
                     count += 1
                     sheet.mos(f"MU{count}", "sg13_hv_nmos", f"D{group}", "G", "VSS", "VSS",
-                              self.w * 1e-6, self.l * 1e-6, self.fingers)
+                              self.w, self.l, self.fingers)
 
 
 def _activ_box(layout, cell):

@@ -28,19 +28,29 @@ The primitives can be made one at a time:
     pocsteer prim swpair --w 2u --l 0.13u --fingers 4 -o build/sw1
     pocsteer prim ring --kind ptap -o build/ring
 
-or from Python:
+or from Python, with lengths in metres:
 
     from pocsteer import prims
     array = prims.unit_array(31, pattern="centroid", dummies=1)
-    array.grouped([8, 8, 8, 4, 2, 1]).write("build/cs31_dac5")
+    array.grouped([8, 8, 8, 4, 2, 1], name="cs31seg").write("build/cs31seg")
 
-Bad input stops a command with exit status 2 and a message that names the
-parameter. A command writes through a temporary folder, so a failed run leaves
-no partial views.
+The regrouped array has other drain ports than cs31, so it gets a name of its
+own. `pocsteer prim unitarray --help` lists each option with its unit, default
+and range. `pocsteer cells -o build/prims` writes every cell that the prims
+sign-off reads.
+
+Bad input stops a command with exit status 2 and one line that names the
+parameter and its allowed range. A command writes through a temporary folder,
+so a failed or stopped run leaves no partial views, and other files in the
+output folder are kept.
+
+Device cells are cached in the folder that `POCSTEER_DEVICES` names, and
+otherwise in `~/.cache/pocsteer/devices` (or under `$XDG_CACHE_HOME`). The
+Makefile points it at `build/devices`.
 
 | Target | Work |
 |---|---|
-| `make prims` | The default primitive cells and the signed-off variants in build/prims |
+| `make prims` | Every cell of the primitives' registry, the default cells and the signed-off variants, in build/prims |
 | `make enclosure` | The guard-ring enclosure check on every ringed cell |
 | `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims) |
 | `make signoff` | The whole sign-off of `BLOCK` |
