@@ -174,6 +174,11 @@ def test_bad_call_is_refused_before_write(function, options, parameter):
         function(**options)
 
 
+def test_a_length_in_um_given_as_metres_gets_a_hint():
+    with pytest.raises(ParameterError, match=r"^w: 48 m is above the range, .*Python lengths are in metres"):
+        prims.unit_array(31, w=48)
+
+
 def test_lengths_are_metres():
     array = prims.unit_array(31, w=24e-6, l=1e-6)
     assert (array.w, array.l) == (24.0, 1.0)

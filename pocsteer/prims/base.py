@@ -187,6 +187,11 @@ class Primitive:
                     raise ParameterError(f"{item.name}: {value!r} is not a finite length in metres, "
                                          f"it must be {allowed(item.metadata)}")
                 given[item.name] = round(value * 1e6, 4)
+                if given[item.name] > item.metadata["most"] + 1e-9:
+                    raise ParameterError(f"{item.name}: {show(float(value))} m is above the range, it must be "
+                                         f"{allowed(item.metadata)} (Python lengths are in metres, "
+                                         f"so {show(float(item.metadata['most']))} um is "
+                                         f"{show(item.metadata['most'] * 1e-6)})")
             elif item.metadata["kind"] == "counts" and isinstance(value, list):
                 given[item.name] = tuple(value)
         return cls(**given)
