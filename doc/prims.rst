@@ -24,16 +24,29 @@ converter block can use, and a value outside its range is refused.
 =========  =========  =====================================================
 Parameter  Default    Allowed
 =========  =========  =====================================================
-units      31         1 to 1023
+units      31         1 to 127
 pattern    centroid   centroid, row
 dummies    1          0 to 4 rings of dummy units
 ring       ptap       ptap, none
 groups     binary     counts of 1 or more that add up to units
-w          48 um      0.15 to 200 um, and at least 0.15 um a finger
+w          48 um      0.15 to 200 um, and 3.28 to 38.5 um a finger
 l          2 um       0.45 to 20 um
 fingers    8          1 to 32
 spacing    1 um       0.3 to 10 um from the tap rows to the ring
 =========  =========  =====================================================
+
+Three limits follow from the drawing. The drain bar of a unit sits at a fixed
+height in its site, so a finger narrower than 3.28 um brings the gate line
+within the Metal2 space rule (M2.b) of it. Taps lie only below and above each
+row, so a finger wider than 38.5 um leaves diffusion more than the 20 um of the
+latch-up rule LU.b from a tap. The Metal3 VSS straps are centred on the left
+and right ring sides and widen with the array current, so the spacing must
+keep them from reaching more than 0.3 um inside the tap rows, where their vias
+would meet those of the dummy column. For 127 units the straps are 3.3 um wide
+and the spacing must be at least 0.95 um. A probe run of the kit's DRC deck on
+larger arrays at the default spacing passed 131 units and failed from 135 units
+on, where the straps reach the dummy column, so the bound is the largest binary
+count, 127.
 
 With no groups given, a count of the form 2^n - 1 is split into binary groups,
 largest first (16, 8, 4, 2, 1 for 31), and any other count gets one group per
@@ -137,12 +150,15 @@ below.
 =========  =======  =======================================================
 Parameter  Default  Allowed
 =========  =======  =======================================================
-w          2 um     0.15 to 200 um for each side, at least 0.15 um a finger
+w          2 um     0.15 to 200 um for each side, 0.15 to 33 um a finger
 l          0.13 um  0.13 to 10 um, at least 0.45 um for hv
 fingers    4        1 to 64, and at most 0.26 mA a finger
 flavour    lv       lv (sg13_lv_nmos), hv (sg13_hv_nmos)
-spacing    0.6 um   0.3 to 10 um from the devices to the ring
 =========  =======  =======================================================
+
+The ring around the pair is its only tap, so a finger wider than 33 um leaves
+diffusion more than the 20 um of LU.b from it. The ring sits 0.6 um from the
+devices.
 
 Each side has ``fingers`` devices of ``w / fingers`` (0.5 um in sw1), placed in
 ABBA order (P N N P P N N P for four fingers), with one dummy device at each
@@ -235,7 +251,7 @@ Command                      Options
 ===========================  ====================================================
 ``pocsteer prim unitarray``  --units --pattern --dummies --ring --groups --w --l
                              --fingers --spacing --name -o
-``pocsteer prim swpair``     --w --l --fingers --flavour --spacing --name -o
+``pocsteer prim swpair``     --w --l --fingers --flavour --name -o
 ``pocsteer prim ring``       --kind --width --spacing --name -o
 ``pocsteer cells``           -o to write every cell of the prims sign-off, or
                              --rings to list each ringed cell with its ring
@@ -258,8 +274,8 @@ list to it.
 
 Bad input stops the command with exit status 2 and one line that names the
 parameter and the allowed range, for example
-``pocsteer: units: 1024 is above the range, it must be a whole number from 1
-to 1023``. Values outside the ranges of sections 1 to 3, lengths that are not
+``pocsteer: units: 128 is above the range, it must be a whole number from 1
+to 127``. Values outside the ranges of sections 1 to 3, lengths that are not
 finite, unknown patterns, rings, flavours, kinds and kits, cell names that are
 not identifiers, groups that do not add up to the units and groupings that
 cannot be placed are refused this way, before anything is drawn.

@@ -72,9 +72,9 @@ def refused(sandbox, capsys, argv, parameter, piece):
     (["prim", "swpair", "--w", "-1e400"], "argument --w:", "not a finite number, it must be 0.15 to 200 um"),
     (["prim", "unitarray", "--w", "-2u"], "w:", "0.15 to 200 um"),
     (["prim", "unitarray", "--l", "-2"], "l:", "0.45 to 20 um"),
-    (["prim", "unitarray", "--units", "1000000"], "units:", "from 1 to 1023"),
-    (["prim", "unitarray", "--units", "1024"], "units:", "from 1 to 1023"),
-    (["prim", "unitarray", "--units", "-3"], "units:", "from 1 to 1023"),
+    (["prim", "unitarray", "--units", "1000000"], "units:", "from 1 to 127"),
+    (["prim", "unitarray", "--units", "128"], "units:", "from 1 to 127"),
+    (["prim", "unitarray", "--units", "-3"], "units:", "from 1 to 127"),
     (["prim", "swpair", "--fingers", "3"], "fingers:", "from 4 to 64"),
 ], ids=lambda value: " ".join(value) if isinstance(value, list) else None)
 def test_size_is_refused(sandbox, capsys, argv, parameter, piece):
@@ -148,8 +148,8 @@ def test_output_below_a_new_folder_is_made(sandbox):
     ({"l": math.inf}, "l:", "not a finite length in metres"),
     ({"groups": []}, "groups:", "empty"),
     ({"groups": "8,8,8,4,2,1"}, "groups:", "not a list of counts"),
-    ({"groups": [8, 8, 8, 4, 2, 1.0]}, "groups:", "counts from 1 to 1023"),
-    ({"groups": [8, 8, 8, 4, 2, 0, 1]}, "groups:", "counts from 1 to 1023"),
+    ({"groups": [8, 8, 8, 4, 2, 1.0]}, "groups:", "counts from 1 to 127"),
+    ({"groups": [8, 8, 8, 4, 2, 0, 1]}, "groups:", "counts from 1 to 127"),
     ({"units": 31.0}, "units:", "not whole"),
     ({"pattern": None}, "pattern:", "one of centroid, row"),
     ({"name": "x" * 65}, "name:", "at most 64 characters"),
@@ -164,7 +164,10 @@ def test_bad_unit_array_call(options, parameter, piece):
 @pytest.mark.parametrize("function, options, parameter", [
     (prims.switch_pair, {"w": math.nan}, "w:"),
     (prims.switch_pair, {"fingers": 3}, "fingers:"),
-    (prims.switch_pair, {"spacing": 10.005e-6}, "spacing:"),
+    (prims.switch_pair, {"w": 132.04e-6, "fingers": 4}, "w:"),
+    (prims.unit_array, {"w": 48e-6, "fingers": 15}, "w:"),
+    (prims.unit_array, {"w": 77.02e-6, "fingers": 2}, "w:"),
+    (prims.unit_array, {"units": 127, "spacing": 0.945e-6}, "spacing:"),
     (prims.ring, {"width": None}, "width:"),
     (prims.ring, {"spacing": math.inf}, "spacing:"),
     (prims.ring, {"kind": ["ptap"]}, "kind:"),
@@ -174,14 +177,24 @@ def test_bad_call_is_refused_before_write(function, options, parameter):
         function(**options)
 
 
+@pytest.mark.parametrize("function, options", [
+    (prims.unit_array, {"w": 45.92e-6, "fingers": 14}),
+    (prims.unit_array, {"w": 77e-6, "fingers": 2}),
+    (prims.unit_array, {"units": 127, "spacing": 0.95e-6}),
+    (prims.switch_pair, {"w": 132e-6, "fingers": 4}),
+], ids=str)
+def test_dependent_limits_stand_at_the_limit(function, options):
+    function(**options)
+
+
 def test_a_length_in_um_given_as_metres_gets_a_hint():
     with pytest.raises(ParameterError, match=r"^w: 48 m is above the range, .*Python lengths are in metres"):
         prims.unit_array(31, w=48)
 
 
 def test_lengths_are_metres():
-    array = prims.unit_array(31, w=24e-6, l=1e-6)
-    assert (array.w, array.l) == (24.0, 1.0)
+    array = prims.unit_array(31, w=32e-6, l=1e-6)
+    assert (array.w, array.l) == (32.0, 1.0)
     assert prims.switch_pair(40e-6, 0.13e-6, 16).w == 40.0
 
 
@@ -191,7 +204,7 @@ def test_lengths_are_metres():
 
 # Parameters that let a value at a bound stand, where other checks bear on it
 COMPANIONS = {
-    ("unitarray", "fingers"): {"w": 64.0},
+    ("unitarray", "fingers"): {"w": 120.0},
     ("swpair", "fingers"): {"w": 19.2},
     ("swpair", "w"): {"fingers": 64},
     ("swpair", "l"): {"flavour": "hv"},

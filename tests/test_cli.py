@@ -22,14 +22,15 @@ def case(argv, parameter, allowed, *marks):
 
 # Arguments, the parameter the message names, and a piece of the allowed range
 REFUSALS = [
-    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 1023"),
+    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 127"),
     case(["prim", "unitarray", "--l", "0.4u"], "l:", "0.45 to 20 um"),
     case(["prim", "swpair", "--l", "0.12u"], "l:", "0.13 to 10 um"),
     case(["prim", "swpair", "--l", "0.4u", "--flavour", "hv"], "l:", "0.45 um"),
     case(["prim", "unitarray", "--fingers", "0"], "fingers:", "from 1 to 32"),
     case(["prim", "swpair", "--fingers", "0"], "fingers:", "from 1 to 64"),
-    case(["prim", "swpair", "--w", "0.5u", "--fingers", "4"], "w:", "0.15 um"),
-    case(["prim", "unitarray", "--w", "1.001u", "--fingers", "4"], "w:", "0.01 um"),
+    case(["prim", "swpair", "--w", "0.5u", "--fingers", "4"], "w:", "0.15 to 33 um a finger"),
+    case(["prim", "unitarray", "--w", "12u", "--fingers", "4"], "w:", "3.28 to 38.5 um a finger"),
+    case(["prim", "swpair", "--w", "1.001u", "--fingers", "4"], "w:", "0.01 um"),
     case(["prim", "unitarray", "--pattern", "spiral"], "pattern:", "centroid, row"),
     case(["prim", "unitarray", "--ring", "moat"], "ring:", "ptap, none"),
     case(["prim", "swpair", "--flavour", "xv"], "flavour:", "lv, hv"),
@@ -66,7 +67,7 @@ def test_late_refusal_creates_no_parent(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("argv, parameter, allowed", [
-    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 1023"),
+    case(["prim", "unitarray", "--units", "0"], "units:", "from 1 to 127"),
     case(["prim", "swpair", "--w", "2x"], "--w", "not a number"),
 ])
 def test_process_exit_status(tmp_path, argv, parameter, allowed):

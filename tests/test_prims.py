@@ -94,7 +94,7 @@ def call(function, options, parameter):
 
 
 @pytest.mark.parametrize("function, options, parameter", [
-    call(prims.unit_array, {"units": 0}, "units: .*from 1 to 1023"),
+    call(prims.unit_array, {"units": 0}, "units: .*from 1 to 127"),
     call(prims.unit_array, {"l": 0.4e-6}, "l: .*0.45 to 20 um"),
     call(prims.unit_array, {"fingers": 0}, "fingers: .*from 1 to 32"),
     call(prims.unit_array, {"pattern": "spiral"}, "pattern: .*centroid"),
@@ -102,7 +102,7 @@ def call(function, options, parameter):
     call(prims.unit_array, {"groups": [8, 8, 8, 4, 2]}, "groups: .*units = 31"),
     call(prims.switch_pair, {"l": 0.12e-6}, "l: .*0.13 to 10 um"),
     call(prims.switch_pair, {"l": 0.4e-6, "flavour": "hv"}, "l: .*0.45 um"),
-    call(prims.switch_pair, {"w": 0.5e-6, "fingers": 4}, "w: .*0.15 um"),
+    call(prims.switch_pair, {"w": 0.5e-6, "fingers": 4}, "w: .*0.15 to 33 um a finger"),
     call(prims.switch_pair, {"flavour": "xv"}, "flavour: .*lv, hv"),
     call(prims.ring, {"kind": "moat"}, "kind: .*ptap, ntap"),
 ])
@@ -256,13 +256,13 @@ def test_source_bars_just_past_the_limit():
     # A row of 8 units at 0.9 mA puts 3.6 mA on each half of a 1.8 um Metal2
     # bar, the rating exactly. The default 103 uA unit would need 70 units in
     # a row, which no core shape below several thousand units reaches.
-    fits = UnitArray(units=31, unit_ma=0.9)
+    fits = UnitArray(units=31, unit_ma=0.9, spacing=3.0)
     fits.layout()
     bars = [wire for wire in fits.wires if wire[:2] == ("VSS", "Metal2")]
     assert bars
     assert overloaded(bars) == []
     with pytest.raises(ParameterError, match="source bar"):
-        UnitArray(units=31, unit_ma=0.91).layout()
+        UnitArray(units=31, unit_ma=0.91, spacing=3.0).layout()
 
 
 def test_large_array_wires_meet_rating():

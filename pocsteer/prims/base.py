@@ -121,11 +121,11 @@ def check_length(name, value, flavour):
                              f"it must be at least {least} um")
 
 
-def check_finger(w, fingers, least=kit.WMIN):
+def check_finger(w, fingers, least, most):
     finger = w / fingers
-    if finger < least - 1e-9:
+    if not least - 1e-9 <= finger <= most + 1e-9:
         raise ParameterError(f"w: {show(float(w))} um over {fingers} fingers gives {finger:.3f} um a finger, "
-                             f"it must be at least {least} um a finger")
+                             f"it must be {show(least)} to {show(most)} um a finger")
     if not kit.contacted(finger):
         raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
 

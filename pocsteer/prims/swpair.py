@@ -22,6 +22,12 @@ FINGER_GAP = 0.60
 STRIP = 0.26
 LINE_SPACE = 0.40
 LINE_LEAST = 0.40
+RING_SPACE = 0.60
+
+# The ring is the pair's only tap, so a finger wider than this leaves
+# diffusion more than LU.b from it.
+FINGER_MOST = 33.0
+
 STRIP_MA = STRIP * kit.CURRENT_MA_PER_UM["Metal1"]
 
 
@@ -37,7 +43,6 @@ class SwitchPair(Primitive):
     l: float = length(0.13, kit.LMIN["lv"], 10.0, "length, at least 0.45 um for hv")
     fingers: int = count(4, 1, 64, "fingers of each side, each carrying at most 0.26 mA")
     flavour: str = choice("lv", FLAVOURS, "device flavour")
-    spacing: float = length(0.6, 0.3, 10.0, "space from the devices to the guard ring")
     name: str = cell_name("cell name, sw1 by default")
     current_ma: float = current(0.826, 0.001, 64 * STRIP_MA, "segment current that the wires are sized for")
     wires: list = field(default_factory=list, init=False, compare=False, repr=False)
@@ -45,7 +50,7 @@ class SwitchPair(Primitive):
     def __post_init__(self):
         super().__post_init__()
         check_length("l", self.l, self.flavour)
-        check_finger(self.w, self.fingers)
+        check_finger(self.w, self.fingers, kit.WMIN, FINGER_MOST)
         least = ceil(self.current_ma / STRIP_MA - 1e-9)
         if self.fingers < least:
             raise ParameterError(f"fingers: {self.fingers} fingers carry {self.current_ma / self.fingers:.3f} mA each "
@@ -55,6 +60,7 @@ class SwitchPair(Primitive):
             object.__setattr__(self, "name", "sw1")
 
     ring_kind = "ptap"
+    spacing = RING_SPACE
 
     @property
     def model(self):
@@ -100,9 +106,9 @@ class SwitchPair(Primitive):
         for net in ("GP", "GN"):
             above[net] = (y, y + LINE_LEAST)
             y += LINE_LEAST + LINE_SPACE
-        ring_box = db.DBox(-self.spacing - ring_width, below["DN"][0] - self.spacing - ring_width,
-                           len(owners) * pitch - FINGER_GAP + self.spacing + ring_width,
-                           above["GN"][1] + self.spacing + ring_width)
+        ring_box = db.DBox(-RING_SPACE - ring_width, below["DN"][0] - RING_SPACE - ring_width,
+                           len(owners) * pitch - FINGER_GAP + RING_SPACE + ring_width,
+                           above["GN"][1] + RING_SPACE + ring_width)
 
         first = pitch
         last = (len(owners) - 2) * pitch + box.width()

@@ -10,11 +10,11 @@ import klayout.db as db
 from .. import devices, kit, placement
 from ..draw import Canvas, width_for
 from .base import (Primitive, ParameterError, cell_name, check_finger, choice, count, counts, current,
-                   length)
+                   length, show)
 from .ring import Ring
 
 UNIT_CURRENT_MA = 3.2 / 31
-UNITS_MOST = 1023
+UNITS_MOST = 127
 
 # ---------------------------------------------------------------------------
 # Site geometry, um
@@ -31,7 +31,16 @@ BUS_SPACE = 0.60
 SEGMENT_SPACE = 0.80
 STRAP_WIDTH = 2.00
 STRIP = 0.26
-FINGER_LEAST = 0.15
+
+# Finger width. The drain bar sits at a fixed height, so a narrower finger
+# brings the gate line within M2.b of it. Taps lie only below and above each
+# row, so a wider finger leaves diffusion more than LU.b from a tap.
+FINGER_LEAST = 3.28
+FINGER_MOST = 38.5
+
+# The VSS straps are centred on the ring sides. Past this reach inside the tap
+# rows, their vias meet those of the dummy column.
+STRAP_REACH = 0.30
 
 
 @dataclass(frozen=True)
@@ -57,7 +66,7 @@ class UnitArray(Primitive):
 
     def __post_init__(self):
         super().__post_init__()
-        check_finger(self.w, self.fingers, FINGER_LEAST)
+        check_finger(self.w, self.fingers, FINGER_LEAST, FINGER_MOST)
         if self.groups is None:
             object.__setattr__(self, "groups", tuple(placement.default_groups(self.units)))
         else:
@@ -80,6 +89,17 @@ class UnitArray(Primitive):
         if SOURCE_BAR[1] - SOURCE_BAR[0] < needed:
             raise ParameterError(f"units: a row of {row_units} units needs a {needed} um source bar, more than "
                                  f"the {SOURCE_BAR[1] - SOURCE_BAR[0]:.2f} um drawn, so units must be fewer")
+
+        # Straps carry half of the array each
+        strap = width_for(self.units * self.unit_ma / 2, "Metal3", STRAP_WIDTH)
+        least = round((strap - Ring.width) / 2 - STRAP_REACH, 4)
+        most = self.__dataclass_fields__["spacing"].metadata["most"]
+        if least > most:
+            raise ParameterError(f"units: {self.units} units need a {strap} um VSS strap, which reaches over the "
+                                 f"dummy column at every spacing up to {show(most)} um, so units must be fewer")
+        if self.spacing < least - 1e-9:
+            raise ParameterError(f"spacing: {show(self.spacing)} um puts the {strap} um VSS strap of {self.units} "
+                                 f"units over the dummy column, it must be {show(least)} to {show(most)} um")
 
     def grouped(self, groups, name=None):
         """The same array regrouped, with device, pattern, dummies and ring kept."""
