@@ -145,7 +145,7 @@ def make(args):
     for item in primitive.parameters():
         if item.name in args:
             options[item.name] = getattr(args, item.name)
-    return primitive.from_call(**options)
+    return primitive.from_metres(options)
 
 
 def run_cells(args):

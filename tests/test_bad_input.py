@@ -81,6 +81,11 @@ def test_size_is_refused(sandbox, capsys, argv, parameter, piece):
     refused(sandbox, capsys, [*argv, "-o", "out"], parameter, piece)
 
 
+def test_command_refusal_speaks_of_um(sandbox, capsys):
+    line = refused(sandbox, capsys, ["prim", "unitarray", "--w", "1e7", "-o", "out"], "w:", "1e+07 um")
+    assert "metres" not in line
+
+
 def test_large_width_is_refused_at_once(sandbox):
     # The run that hung for ten minutes must end quickly in a child process
     run = subprocess.run([sys.executable, "-m", "pocsteer.cli", "prim", "unitarray", "--w", "1e7", "-o", "X"],

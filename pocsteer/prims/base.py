@@ -177,7 +177,16 @@ class Primitive:
     def from_call(cls, *args, **options):
         """The primitive from a Python call, with lengths in metres."""
         bound = cls.call_signature().bind(*args, **options)
-        given = dict(bound.arguments)
+        return cls.from_metres(bound.arguments, python=True)
+
+    @classmethod
+    def from_metres(cls, values, python=False):
+        """The primitive from parameter values with lengths in metres.
+
+        python adds a hint on metres to the refusal of a length that is far
+        above its range, which in a Python call is most often a length in um.
+        """
+        given = dict(values)
         for item in cls.parameters():
             value = given.get(item.name, MISSING)
             if value is MISSING:
@@ -187,7 +196,7 @@ class Primitive:
                     raise ParameterError(f"{item.name}: {value!r} is not a finite length in metres, "
                                          f"it must be {allowed(item.metadata)}")
                 given[item.name] = round(value * 1e6, 4)
-                if given[item.name] > item.metadata["most"] + 1e-9:
+                if python and value >= 1e-3 and given[item.name] > item.metadata["most"]:
                     raise ParameterError(f"{item.name}: {show(float(value))} m is above the range, it must be "
                                          f"{allowed(item.metadata)} (Python lengths are in metres, "
                                          f"so {show(float(item.metadata['most']))} um is "
