@@ -203,10 +203,12 @@ marked not built yet has no covering test or run until its step lands.
 3 Cases from the second review
 ==============================
 
-The two cases of the second review are listed below. Both are serious. The
-first breaks lv_stress or full scale, and the second lets a binding row pass
-on a bench that misses the overstress. Each rule is applied when its part is
-built (the dac5 bias in steps 3 and 4, the powerup bench in step 5).
+The second review reported two cases (S1, S2). The bias plan was changed to
+fix S1, and the changed sections were given to one more independent review,
+which worked DC simulations of single devices at the three corners and
+reported two more serious faults (B1, B2). All four are serious and are listed
+below. Each rule is applied when its part is built (the bias cell in step 2,
+dac5 in steps 3 and 4, the powerup bench in step 5), and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -225,13 +227,14 @@ built (the dac5 bias in steps 3 and 4, the powerup bench in step 5).
        0.2 V and the idle switch drain from 1.50 V to about 1.65 V, a 2 %
        excess exceeds the limit, and a shortfall starves the units.
      - serious
-     - The source of the diode-connected cascode is set to a buffered copy
-       of the replica common-source voltage plus a defined drop of about
-       0.2 V, with one current source setting its current, and the stress
-       and full-scale rows run over mismatch as well as corners.
-     - Rows lv_stress and full_scale over the mismatch samples, held open by
-       the pending rows dac5:spec:lv_stress and dac5:spec:full_scale
-     - Not built yet, steps 3 and 4
+     - The replica cascode's source is held at the replica common-source node
+       plus a drop of about 0.2 V by an amplifier driving a sink, and one
+       source feeds it. The new binding rows full_scale_mismatch and
+       lv_stress_mismatch hold both figures over the 40-run Monte Carlo.
+     - The bias cell's own rows at every corner and over mismatch, and the
+       dac5 rows full_scale_mismatch and lv_stress_mismatch, held open by
+       their pending rows
+     - Not built yet, steps 2 to 4
    * - S2
      - Second review, case 2 (5.2, 2.5). VDDL ramps straight after the
        100 ns VDDH and IBIAS ramp, when IBIAS has put about 10 pC into some
@@ -240,8 +243,34 @@ built (the dac5 bias in steps 3 and 4, the powerup bench in step 5).
        rows pass, while in use a 10 us LDO ramp lets the node charge fully.
      - serious
      - After the VDDH ramp the bench holds VDDL at 0 until IBIAS, VBN, VCAS
-       and the switch drains have settled, fails if they have not, and only
-       then ramps VDDL.
-     - Powerup bench rows lv_stress_powerup and hv_stress_powerup, held
-       open by the pending row pocsteer:bench:dac5_powerup
+       and the switch drains have settled, and the new binding row
+       powerup_settled fails a bench that has not waited.
+     - Powerup bench rows lv_stress_powerup, hv_stress_powerup and
+       powerup_settled at every corner, held open by their pending rows
      - Not built yet, step 5
+   * - B1
+     - Review of the changed bias plan (2.5). The amplifier's inputs sit at
+       0.61 V to 0.87 V, which an sg13_hv_nmos pair cannot take, and an
+       sg13_lv amplifier is dead while VDDL is 0. The feed then charges VCAS
+       to near VDDH, and idle switch drains reach 1.92 V at mos_ss to 2.68 V
+       at mos_ff.
+     - serious
+     - The amplifier has an sg13_hv_pmos input pair, runs from VDDH and is
+       biased from IBIAS. The VCAS replica switch is gated by VDDL, so VCAS
+       sits at 1.3 V to 1.5 V while VDDL is 0. The feed is about 1.25 times
+       the replica unit current.
+     - The bias cell's power-up bench with VDDL at 0, and rows
+       lv_stress_powerup and powerup_settled
+     - Not built yet, steps 2 and 5
+   * - B2
+     - Review of the changed bias plan (5.3). settled_mv as drift over the
+       last 50 ns read 0 mV for a bench that raised VDDL together with VDDH,
+       and passed a node with a 10 us time constant 190 mV from its final
+       value.
+     - serious
+     - settled_mv is the largest distance of IBIAS, VBN, VCAS and the switch
+       drains, at the end of the hold, from the DC operating point of the
+       same netlist with VDDL at 0.
+     - Row powerup_settled, and a measurement test with a bench that raises
+       VDDL early
+     - Not built yet, steps 3 and 5
