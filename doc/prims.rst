@@ -32,10 +32,10 @@ groups     binary     counts of 1 or more that add up to units
 w          48 um      0.15 to 200 um, and 3.28 to 38.5 um a finger
 l          2 um       0.45 to 20 um
 fingers    8          1 to 32
-spacing    1 um       0.3 to 10 um from the tap rows to the ring
+spacing    1 um       0.37 to 10 um from the tap rows to the ring
 =========  =========  =====================================================
 
-Three limits follow from the drawing. The drain bar of a unit sits at a fixed
+Four limits follow from the drawing. The drain bar of a unit sits at a fixed
 height in its site, so a finger narrower than 3.28 um brings the gate line
 within the Metal2 space rule (M2.b) of it. Taps lie only below and above each
 row, so a finger wider than 38.5 um leaves diffusion more than the 20 um of the
@@ -43,7 +43,9 @@ latch-up rule LU.b from a tap. The Metal3 VSS straps are centred on the left
 and right ring sides and widen with the array current, so the spacing must
 keep them from reaching more than 0.3 um inside the tap rows, where their vias
 would meet those of the dummy column. For 127 units the straps are 3.3 um wide
-and the spacing must be at least 0.95 um. A probe run of the kit's DRC deck on
+and the spacing must be at least 0.95 um. The tap rows and the ring each carry
+pSD grown by 0.03 um (pSD.c1), so a spacing below 0.37 um brings the two
+implants closer than the pSD space rule (pSD.b, 0.31 um). A probe run of the kit's DRC deck on
 larger arrays at the default spacing passed 131 units and failed from 135 units
 on, where the straps reach the dummy column, so the bound is the largest binary
 count, 127.

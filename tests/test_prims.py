@@ -320,9 +320,14 @@ def test_device_instances(primitive, model, count):
 # ---------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("groups", [BINARY, SEGMENTED])
-def test_every_unit_has_the_same_drain_vias(groups):
-    layout, top = prims.unit_array(31, groups=groups).layout()
+@pytest.mark.parametrize("groups, options", [
+    (BINARY, {}),
+    (SEGMENTED, {}),
+    (BINARY, {"l": 0.45e-6}),
+    (BINARY, {"w": 12e-6, "fingers": 2}),
+], ids=["binary", "segmented", "short gates", "two fingers"])
+def test_every_unit_has_the_same_drain_vias(groups, options):
+    layout, top = prims.unit_array(31, groups=groups, **options).layout()
 
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
@@ -338,3 +343,6 @@ def test_every_unit_has_the_same_drain_vias(groups):
     assert len(counts) == 1
     (first, second), = counts
     assert first > 0 and second > 0
+
+    # A narrow unit's buses must still land wholly on its own bar
+    assert (via2 - region("Metal2")).is_empty()

@@ -42,6 +42,9 @@ FINGER_MOST = 38.5
 # rows, their vias meet those of the dummy column.
 STRAP_REACH = 0.30
 
+# Tap rows and ring each carry pSD grown by pSD.c1, and pSD.b lies between
+SPACING_LEAST = round(kit.RULES["pSD.b"] + 2 * kit.RULES["pSD.c1"], 4)
+
 
 @dataclass(frozen=True)
 class UnitArray(Primitive):
@@ -59,7 +62,7 @@ class UnitArray(Primitive):
     w: float = length(48.0, kit.WMIN, 200.0, "total width of a unit")
     l: float = length(2.0, kit.LMIN["hv"], 20.0, "length of a unit")
     fingers: int = count(8, 1, 32, "fingers of a unit")
-    spacing: float = length(1.0, 0.3, 10.0, "space from the tap rows to the guard ring")
+    spacing: float = length(1.0, SPACING_LEAST, 10.0, "space from the tap rows to the guard ring")
     name: str = cell_name("cell name, cs and the unit count by default")
     unit_ma: float = current(UNIT_CURRENT_MA, 0.001, 1.0, "unit current that the wires are sized for")
     wires: list = field(default_factory=list, init=False, compare=False, repr=False)
@@ -163,12 +166,26 @@ class UnitArray(Primitive):
         device_bottom = TAP_HEIGHT + TAP_GAP - device_box.bottom
         gate_bar = (gate_y - 0.08, gate_y + GATE_BAR_TOP)
         pitch_y = kit.snap(device_bottom + gate_bar[1] + TAP_GAP)
-        pitch_x = kit.snap(activ.width() + COLUMN_GAP)
+        # Column buses, left to right in each column from the Activ edge
+        unit_current = self.unit_ma
+        buses = []
+        for column in range(total_columns):
+            present = sorted({line[column] for line in sites if line[column] is not None})
+            placed = []
+            for slot, group in enumerate(present):
+                count = sum(1 for line in sites if line[column] == group)
+                width = width_for(count * unit_current, "Metal3", BUS_WIDTH)
+                placed.append((group, count, 1.0 + slot * (BUS_WIDTH + BUS_SPACE + 1.0), width))
+            buses.append(placed)
+
+        # A short unit with many groups in its column is widened by its drain
+        # bar, so that every bus lands on the bar of its own site.
+        site_width = max([activ.width()] + [offset + width for placed in buses for _, _, offset, width in placed])
+        pitch_x = kit.snap(site_width + COLUMN_GAP)
         x0 = -activ.left
         strip_half = STRIP / 2
         strip_enclosure = (STRIP - kit.RULES["V1.a"]) / 2
 
-        unit_current = self.unit_ma
         row_units = [sum(1 for group in row if group is not None) for row in sites]
 
         # Units and dummies
@@ -207,7 +224,7 @@ class UnitArray(Primitive):
 
                 # Drain bar
                 canvas.box("Metal2", origin_x + activ.left, base_y + DRAIN_BAR[0],
-                           origin_x + activ.right, base_y + DRAIN_BAR[1])
+                           origin_x + activ.left + site_width, base_y + DRAIN_BAR[1])
                 for x in drains:
                     canvas.vias("Via1", origin_x + x - strip_half, base_y + DRAIN_BAR[0],
                                 origin_x + x + strip_half, base_y + DRAIN_BAR[1], enclosure=strip_enclosure)
@@ -274,17 +291,9 @@ class UnitArray(Primitive):
             segment_rows[index] = (segment_y, segment_y + width)
             segment_y += width + SEGMENT_SPACE
         spans = {}
-        for column in range(total_columns):
-            present = []
-            for row in range(total_rows):
-                group = sites[row][column]
-                if group is not None and group not in present:
-                    present.append(group)
-            present.sort()
-            for slot, group in enumerate(present):
-                count = sum(1 for row in range(total_rows) if sites[row][column] == group)
-                width = width_for(count * unit_current, "Metal3", BUS_WIDTH)
-                bus_x1 = column * pitch_x + x0 + activ.left + 1.0 + slot * (BUS_WIDTH + BUS_SPACE + 1.0)
+        for column, placed in enumerate(buses):
+            for group, count, offset, width in placed:
+                bus_x1 = column * pitch_x + x0 + activ.left + offset
                 bus_x2 = bus_x1 + width
                 lowest = min(row for row in range(total_rows) if sites[row][column] == group)
                 seg_low, seg_high = segment_rows[group]
