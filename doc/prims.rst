@@ -102,7 +102,10 @@ Each unit has a Metal2 drain bar across its drain strips. In each column, a
 vertical Metal3 bus for each group picks up the drain bars of that group
 through Via2 and runs above the ring to the horizontal Metal4 segment bus of
 the group. Every unit has the same drain bar and the same Via1 and Via2 count
-onto its bus.
+onto its bus. The buses of a column sit 2.6 um apart, starting 1.0 um from
+the left edge of the unit's Activ. Where a short unit (few fingers or a short
+gate) is narrower than its column's buses need, its drain bar and its site are
+widened, so every bus lands on the bar of its own unit.
 
 Every current-carrying width is derived from the current it carries, at most
 1 mA per um on Metal1 and 2 mA per um on Metal2 to Metal5 (SG13G2 Process
