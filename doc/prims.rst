@@ -156,14 +156,17 @@ below.
 Parameter  Default  Allowed
 =========  =======  =======================================================
 w          2 um     0.15 to 200 um for each side, 0.15 to 33 um a finger
+                    (0.24 to 33 um for hv)
 l          0.13 um  0.13 to 10 um, at least 0.45 um for hv
 fingers    4        1 to 64, and at most 0.26 mA a finger
 flavour    lv       lv (sg13_lv_nmos), hv (sg13_hv_nmos)
 =========  =======  =======================================================
 
 The ring around the pair is its only tap, so a finger wider than 33 um leaves
-diffusion more than the 20 um of LU.b from it. The ring sits 0.6 um from the
-devices.
+diffusion more than the 20 um of LU.b from it. The gate pad that Magic draws
+on a thick-oxide finger under 0.24 um cannot grow to the Metal1 minimum area
+(M1.d) clear of its neighbours, so such hv fingers are refused. The ring sits
+0.6 um from the devices.
 
 Each side has ``fingers`` devices of ``w / fingers`` (0.5 um in sw1), placed in
 ABBA order (P N N P P N N P for four fingers), with one dummy device at each

@@ -170,6 +170,7 @@ def test_bad_unit_array_call(options, parameter, piece):
     (prims.switch_pair, {"w": math.nan}, "w:"),
     (prims.switch_pair, {"fingers": 3}, "fingers:"),
     (prims.switch_pair, {"w": 132.04e-6, "fingers": 4}, "w:"),
+    (prims.switch_pair, {"w": 0.92e-6, "l": 0.45e-6, "fingers": 4, "flavour": "hv"}, "w:"),
     (prims.unit_array, {"w": 48e-6, "fingers": 15}, "w:"),
     (prims.unit_array, {"w": 77.02e-6, "fingers": 2}, "w:"),
     (prims.unit_array, {"units": 127, "spacing": 0.945e-6}, "spacing:"),
@@ -187,6 +188,7 @@ def test_bad_call_is_refused_before_write(function, options, parameter):
     (prims.unit_array, {"w": 77e-6, "fingers": 2}),
     (prims.unit_array, {"units": 127, "spacing": 0.95e-6}),
     (prims.switch_pair, {"w": 132e-6, "fingers": 4}),
+    (prims.switch_pair, {"w": 0.96e-6, "l": 0.45e-6, "fingers": 4, "flavour": "hv"}),
 ], ids=str)
 def test_dependent_limits_stand_at_the_limit(function, options):
     function(**options)

@@ -28,6 +28,11 @@ RING_SPACE = 0.60
 # diffusion more than LU.b from it.
 FINGER_MOST = 33.0
 
+# Magic's gate pad on a thick-oxide finger under 0.24 um cannot grow to the
+# Metal1 minimum area (M1.d) clear of its neighbours, so such fingers are
+# refused before the device is made.
+FINGER_LEAST = {"lv": kit.WMIN, "hv": 0.24}
+
 STRIP_MA = STRIP * kit.CURRENT_MA_PER_UM["Metal1"]
 
 
@@ -50,7 +55,7 @@ class SwitchPair(Primitive):
     def __post_init__(self):
         super().__post_init__()
         check_length("l", self.l, self.flavour)
-        check_finger(self.w, self.fingers, kit.WMIN, FINGER_MOST)
+        check_finger(self.w, self.fingers, FINGER_LEAST[self.flavour], FINGER_MOST)
         least = ceil(self.current_ma / STRIP_MA - 1e-9)
         if self.fingers < least:
             raise ParameterError(f"fingers: {self.fingers} fingers carry {self.current_ma / self.fingers:.3f} mA each "
