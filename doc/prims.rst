@@ -317,7 +317,10 @@ message that says so. The fallback gives a legal device cell for other uses.
 6 Sign-off figures
 ==================
 
-The figures in this section come from commit dcb9820 of the project. The
+The figures in this section come from commit dcb9820 of the project.
+``make signoff`` was run again at commit e1b43d1, after the parameter ranges,
+the registry and the drain-bus change, and gave the same verdict and the same
+area, wiring capacitance and unit mismatch figures to the last digit. The
 unit bench drives the gate of cs31 from a fixed 0.8984 V, set for 103.2 uA at
 mos_tt by a DC sweep of the schematic netlist in ngspice. It holds all drains
 at VDDL - 0.66 V, the common-source node below an on switch, and reads the
