@@ -7,6 +7,7 @@ import math
 import re
 import signal
 import sys
+from pathlib import Path
 
 from . import kit
 from .devices import DeviceError
@@ -158,8 +159,10 @@ def run_cells(args):
         return 0
     if args.output is None:
         raise UsageError("the following arguments are required: -o/--output, or give --rings")
+    if not args.output.strip():
+        raise ParameterError("output: an empty path names no folder, it must name a folder for the cells")
     for name, cell in prims.cells().items():
-        folder = cell.write(f"{args.output}/{name}")
+        folder = cell.write(Path(args.output) / name)
         print(f"pocsteer: wrote {name} to {folder}")
     return 0
 

@@ -19,6 +19,10 @@ CUTS = {
 RING_KINDS = ("ptap", "ntap")
 RING_CORNER = 0.30
 
+# Metal1 strip over a device's source or drain, and its Via1 side enclosure
+STRIP = 0.26
+STRIP_VIA_ENCLOSURE = (STRIP - kit.RULES["V1.a"]) / 2
+
 
 def _fit(width, height, enclosure, size, space):
     pitch = size + space

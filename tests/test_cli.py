@@ -147,6 +147,13 @@ def test_cells_need_a_folder(capsys):
     assert "-o/--output" in capsys.readouterr().err
 
 
+def test_cells_refuse_an_empty_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["cells", "-o", ""]) == 2
+    assert capsys.readouterr().err.startswith("pocsteer: output:")
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_bench_decks_start_with_a_title():
     for deck in (ROOT / "benches").glob("*.sp"):
         first = deck.read_text().splitlines()[0]

@@ -10,8 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from pocsteer import kit
+from pocsteer.draw import RING_KINDS
 
-KINDS = ("ptap", "ntap")
+KINDS = RING_KINDS
 
 
 class EnclosureError(RuntimeError):

@@ -8,7 +8,7 @@ from math import ceil
 import klayout.db as db
 
 from .. import devices, kit
-from ..draw import Canvas, width_for
+from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
 from .base import Primitive, ParameterError, cell_name, check_finger, check_length, choice, count, current, length
 from .ring import Ring
 
@@ -19,7 +19,6 @@ FLAVOURS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
 # ---------------------------------------------------------------------------
 
 FINGER_GAP = 0.60
-STRIP = 0.26
 LINE_SPACE = 0.40
 LINE_LEAST = 0.40
 RING_SPACE = 0.60
@@ -95,7 +94,6 @@ class SwitchPair(Primitive):
         top = layout.create_cell(self.name)
         canvas = Canvas(layout, top)
         ring_width = Ring.width
-        strip_enclosure = (STRIP - kit.RULES["V1.a"]) / 2
         pitch = kit.snap(box.width() + FINGER_GAP)
         owners = ["dummy"] + self.order() + ["dummy"]
 
@@ -140,10 +138,10 @@ class SwitchPair(Primitive):
                 y1, y2 = below[net]
                 canvas.wire("Metal1", x + strip - half, y1, x + strip + half, strip_y, net,
                             self.current_ma / self.fingers)
-                canvas.vias("Via1", x + strip - half, y1, x + strip + half, y2, enclosure=strip_enclosure)
+                canvas.vias("Via1", x + strip - half, y1, x + strip + half, y2, enclosure=STRIP_VIA_ENCLOSURE)
             y1, y2 = above[gate]
             canvas.box("Metal1", x + gate_x - half, gate_y, x + gate_x + half, y2)
-            canvas.vias("Via1", x + gate_x - half, y1, x + gate_x + half, y2, enclosure=strip_enclosure)
+            canvas.vias("Via1", x + gate_x - half, y1, x + gate_x + half, y2, enclosure=STRIP_VIA_ENCLOSURE)
 
         canvas.ring(ring_box, ring_width, "ptap")
         canvas.pin("Metal1", "B", ring_box.left, ring_box.bottom, ring_box.right, ring_box.bottom + ring_width)

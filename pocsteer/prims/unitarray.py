@@ -8,7 +8,7 @@ from functools import cached_property
 import klayout.db as db
 
 from .. import devices, kit, placement
-from ..draw import Canvas, width_for
+from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
 from .base import (Primitive, ParameterError, cell_name, check_finger, choice, count, counts, current,
                    length, show)
 from .ring import Ring
@@ -30,8 +30,6 @@ BUS_WIDTH = 1.00
 BUS_SPACE = 0.60
 SEGMENT_SPACE = 0.80
 STRAP_WIDTH = 2.00
-STRIP = 0.26
-
 # Finger width. The drain bar sits at a fixed height, so a narrower finger
 # brings the gate line within M2.b of it. Taps lie only below and above each
 # row, so a wider finger leaves diffusion more than LU.b from a tap.
@@ -110,9 +108,6 @@ class UnitArray(Primitive):
             groups = tuple(groups)
         return replace(self, groups=groups, name=name or self.name)
 
-    def grid(self):
-        return self.placed
-
     @cached_property
     def placed(self):
         """Core rows, core columns and the core grid of group indices."""
@@ -184,7 +179,6 @@ class UnitArray(Primitive):
         pitch_x = kit.snap(site_width + COLUMN_GAP)
         x0 = -activ.left
         strip_half = STRIP / 2
-        strip_enclosure = (STRIP - kit.RULES["V1.a"]) / 2
 
         row_units = [sum(1 for group in row if group is not None) for row in sites]
 
@@ -210,7 +204,7 @@ class UnitArray(Primitive):
                     canvas.box("Metal1", origin_x + x - strip_half, base_y + TAP_HEIGHT / 2,
                                origin_x + x + strip_half, activ_bottom + 0.2)
                     canvas.vias("Via1", origin_x + x - strip_half, base_y + SOURCE_BAR[0],
-                                origin_x + x + strip_half, base_y + SOURCE_BAR[1], enclosure=strip_enclosure)
+                                origin_x + x + strip_half, base_y + SOURCE_BAR[1], enclosure=STRIP_VIA_ENCLOSURE)
 
                 if group is None:
                     # Dummy gate tied up to the next tap row
@@ -227,7 +221,7 @@ class UnitArray(Primitive):
                            origin_x + activ.left + site_width, base_y + DRAIN_BAR[1])
                 for x in drains:
                     canvas.vias("Via1", origin_x + x - strip_half, base_y + DRAIN_BAR[0],
-                                origin_x + x + strip_half, base_y + DRAIN_BAR[1], enclosure=strip_enclosure)
+                                origin_x + x + strip_half, base_y + DRAIN_BAR[1], enclosure=STRIP_VIA_ENCLOSURE)
 
         # Tap rows and source bars
         left_edge = -COLUMN_GAP / 2
