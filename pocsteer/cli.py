@@ -65,7 +65,13 @@ def groups(text):
 # Options from the registry
 # ---------------------------------------------------------------------------
 
-READERS = {"length": number, "count": whole, "counts": groups, "choice": str, "name": str}
+def unit_ratio(text):
+    if not re.fullmatch(r"\s*\d+\s*:\s*\d+\s*", str(text)):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a ratio of whole unit counts")
+    return str(text)
+
+
+READERS = {"length": number, "count": whole, "counts": groups, "ratio": unit_ratio, "choice": str, "name": str}
 
 
 def reader(meta):

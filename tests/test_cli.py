@@ -139,7 +139,7 @@ def test_rings_list_every_ringed_cell(capsys):
     lines = capsys.readouterr().out.splitlines()
     expected = [f"{name} {cell.ring_kind} {cell.spacing:g}" for name, cell in prims.cells().items() if cell.ring_kind]
     assert lines == expected
-    assert len(lines) == 7
+    assert len(lines) == 9
 
 
 def test_cells_need_a_folder(capsys):

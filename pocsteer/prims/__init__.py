@@ -3,6 +3,7 @@
 # ============================================================================
 
 from .base import ParameterError, Primitive
+from .mirror import CascodeMirror
 from .ring import Ring
 from .swpair import SwitchPair
 from .unitarray import UnitArray
@@ -10,10 +11,11 @@ from .unitarray import UnitArray
 # Registry
 # The command, the Makefile and the prims sign-off follow this tuple, so a new
 # primitive is added here and nowhere else.
-PRIMITIVES = (UnitArray, SwitchPair, Ring)
+PRIMITIVES = (UnitArray, SwitchPair, CascodeMirror, Ring)
 
 unit_array = UnitArray.function()
 switch_pair = SwitchPair.function()
+cascode_mirror = CascodeMirror.function()
 ring = Ring.function()
 
 

@@ -46,6 +46,10 @@ def counts(least, most, about):
     return field(default=None, metadata=dict(kind="counts", least=least, most=most, about=about, option=True))
 
 
+def ratio(default, least, most, about):
+    return field(default=default, metadata=dict(kind="ratio", least=least, most=most, about=about, option=True))
+
+
 def current(default, least, most, about):
     return field(default=default, metadata=dict(kind="current", least=least, most=most, about=about, option=False))
 
@@ -55,6 +59,8 @@ def cell_name(about):
 
 
 def show(value):
+    if isinstance(value, tuple):
+        return ":".join(str(part) for part in value)
     return f"{value:g}" if isinstance(value, float) else repr(value) if isinstance(value, str) else str(value)
 
 
@@ -73,6 +79,8 @@ def allowed(meta):
         return f"a whole number from {meta['least']} to {meta['most']}"
     if kind == "counts":
         return f"counts from {meta['least']} to {meta['most']}"
+    if kind == "ratio":
+        return f"two whole unit counts from {meta['least']} to {meta['most']}, output to input (as 32:31)"
     if kind == "choice":
         return f"one of {', '.join(meta['choices'])}"
     return f"an identifier of at most {NAME_MOST} characters (a letter, then letters, digits or underscores)"
@@ -107,11 +115,27 @@ def check_field(name, meta, value):
         for entry in value:
             if not isinstance(entry, int) or isinstance(entry, bool) or not meta["least"] <= entry <= meta["most"]:
                 raise ParameterError(f"{name}: {entry!r} in {list(value)} is not {allowed(meta)}")
+    elif kind == "ratio":
+        if (not isinstance(value, tuple) or len(value) != 2
+                or not all(isinstance(part, int) and not isinstance(part, bool) for part in value)):
+            raise ParameterError(f"{name}: {value!r} is not a ratio of whole unit counts, it must be {allowed(meta)}")
+        if not all(meta["least"] <= part <= meta["most"] for part in value):
+            raise ParameterError(f"{name}: {show(value)} is out of range, it must be {allowed(meta)}")
     elif kind == "name":
         if value is None:
             return
         if not isinstance(value, str) or len(value) > NAME_MOST or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", value):
             raise ParameterError(f"{name}: {value!r} is not {allowed(meta)}")
+
+
+def read_ratio(value):
+    """A ratio given as 'A:B' or as two counts, as a tuple; anything else is left for the check."""
+    if isinstance(value, str):
+        match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", value)
+        return (int(match.group(1)), int(match.group(2))) if match else value
+    if isinstance(value, list):
+        return tuple(value)
+    return value
 
 
 def check_length(name, value, flavour):
@@ -203,6 +227,8 @@ class Primitive:
                                          f"{show(item.metadata['most'] * 1e-6)})")
             elif item.metadata["kind"] == "counts" and isinstance(value, list):
                 given[item.name] = tuple(value)
+            elif item.metadata["kind"] == "ratio":
+                given[item.name] = read_ratio(value)
         return cls(**given)
 
     @classmethod
