@@ -243,7 +243,7 @@ def test_lower_bound(primitive, name, meta):
 
 
 SECTIONS = {"unitarray": "1 Unit current-source array", "swpair": "2 Differential switch pair",
-            "ring": "3 Guard ring and the enclosure check"}
+            "mirror": "3 Cascode mirror", "ring": "5 Guard ring and the enclosure check"}
 
 
 @pytest.mark.parametrize("primitive, name, meta", list(bounded()))

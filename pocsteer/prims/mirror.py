@@ -45,13 +45,12 @@ class CascodeMirror(Primitive):
 
     command = "mirror"
     function_name = "cascode_mirror"
-    cells = {"cm1": {}, "cm1p": {"ratio": (1, 1), "flavour": "pmos_hv", "w": 4.0, "l": 2.0,
-                                 "cascode_w": 4.0, "cascode_l": 0.45}}
+    cells = {"cm1": {}, "cm1p": {"ratio": (1, 1), "flavour": "pmos_hv", "w": 4.0}}
 
     ratio: tuple = ratio((32, 31), 1, 64, "output units to input units")
     w: float = length(1.5, FINGER_LEAST, FINGER_MOST, "width of a mirror unit")
     l: float = length(2.0, kit.LMIN["hv"], 20.0, "length of a mirror unit")
-    cascode_w: float = length(3.0, FINGER_LEAST, FINGER_MOST, "width of a cascode unit")
+    cascode_w: float = length(10.0, FINGER_LEAST, FINGER_MOST, "width of a cascode unit")
     cascode_l: float = length(0.45, kit.LMIN["hv"], 20.0, "length of a cascode unit")
     flavour: str = choice("nmos_hv", FLAVOURS, "device flavour")
     name: str = cell_name("cell name, cm1 by default")
