@@ -48,6 +48,10 @@ def number(text, unit="u"):
     return value
 
 
+def ohms(text):
+    return number(text, "")
+
+
 def whole(text):
     if not re.fullmatch(r"\s*-?\d+\s*", str(text)):
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
@@ -65,7 +69,7 @@ def groups(text):
 # Options from the registry
 # ---------------------------------------------------------------------------
 
-READERS = {"length": number, "count": whole, "counts": groups, "choice": str, "name": str}
+READERS = {"length": number, "resistance": ohms, "count": whole, "counts": groups, "choice": str, "name": str}
 
 
 def reader(meta):
@@ -86,11 +90,14 @@ def describe(item):
     meta = item.metadata
     parts = [meta["about"]]
     if item.default is not None:
-        parts.append(f"default {show(item.default)}{' um' if meta['kind'] == 'length' else ''}")
+        unit = {"length": " um", "resistance": " ohm"}.get(meta["kind"], "")
+        parts.append(f"default {show(item.default)}{unit}")
     parts.append(allowed(meta))
     text = "; ".join(parts)
     if meta["kind"] == "length":
         text += " (a plain number is in um, or give a suffix: 2u, 130n)"
+    if meta["kind"] == "resistance":
+        text += " (a plain number is in ohm, or give a suffix: 1.5k)"
     if meta["kind"] == "counts":
         text += ", given with commas (8,8,8,4,2,1)"
     return text.replace("%", "%%")

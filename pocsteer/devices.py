@@ -1,5 +1,5 @@
 # ============================================================================
-# devices.py    transistor cells from Magic or the SG13_dev PCells
+# devices.py    device cells from Magic or the SG13_dev PCells
 # ============================================================================
 
 import hashlib
@@ -32,6 +32,13 @@ PCELLS = {
 # Layers kept from a PCell. Its pin, TEXT, HeatTrans and Substrate shapes are
 # annotations that Magic does not write, so they are left out.
 PCELL_LAYERS = ["Activ", "GatPoly", "Cont", "nSD", "Metal1", "pSD", "NWell", "ThickGateOx"]
+RESISTOR_LAYERS = ["GatPoly", "Cont", "Metal1", "pSD", "SalBlock", "RPPD", "EXTBlock"]
+
+RESISTORS = {"rppd": "rppd"}
+
+# Magic grows a resistor body from its centre on the 5 nm grid, so its width
+# and length must be whole multiples of 10 nm to be drawn as asked.
+BODY_STEP = 0.01
 
 MAGIC_TIMEOUT   = 120
 KLAYOUT_TIMEOUT = 120
@@ -57,7 +64,7 @@ def cache_dir():
 
 
 class Device:
-    """A transistor cell read back from its GDS, with its terminals by name.
+    """A transistor or resistor cell read back from its GDS, with its terminals.
 
     source names the generator that drew the cell: "magic" for Magic's
     sg13g2 device generator, "pcell" for the kit's SG13_dev PCell. A PCell
@@ -141,6 +148,27 @@ class Device:
             return {"G": pads[0]}
         return {f"G{index}": xy for index, xy in enumerate(pads)}
 
+    def heads(self):
+        """The contacted ends of a resistor, bottom first, as (Metal1 box, cuts).
+
+        cuts counts contacts, a bar contact as the squares that its length
+        would hold, so that the current rating of either generator's heads
+        can be checked.
+        """
+        layout = db.Layout()
+        layout.read(str(self.gds))
+        cell = layout.cell(self.cell_name)
+        contacts = _region(layout, cell, "Cont") & _region(layout, cell, "GatPoly")
+        pitch = kit.RULES["Cnt.a"] + kit.RULES["Cnt.b"]
+        found = []
+        for polygon in _region(layout, cell, "Metal1").interacting(contacts).each():
+            cuts = 0
+            for cut in (contacts & db.Region(polygon)).each():
+                box = cut.bbox().to_dtype(layout.dbu)
+                cuts += max(1, int((max(box.width(), box.height()) + kit.RULES["Cnt.b"]) / pitch + 1e-6))
+            found.append((polygon.bbox().to_dtype(layout.dbu), cuts))
+        return sorted(found, key=lambda head: head[0].bottom)
+
 
 def _region(layout, cell, name):
     index = layout.find_layer(*kit.LAYERS[name])
@@ -223,18 +251,101 @@ def mos(model, w, l, ng=1, **options):
     return Device(model, w, l, ng, gds, name, "pcell")
 
 
+def resistor(model, w, l):
+    """Make (or take from the cache) one straight resistor of w by l um.
+
+    Magic draws it with a row of plain contacts at each end, no bends, no
+    guard ring and no vias. Where Magic fails, the kit's SG13_dev PCell draws
+    it, with a bar contact at each end, and a RuntimeWarning names the Magic
+    failure. Either way EXTBlock is added over the device (Rppd.d), since
+    Magic writes none.
+    """
+    _check_resistor(model, w, l)
+    settings = {"m": 1, "nx": 1, "guard": 0, "bar": 0, "vias": 0, "doports": 0}
+    what = f"{model} w={w} l={l}"
+    folder = cache_dir()
+
+    # Magic first
+    name = f"{model}_{_key('magic', model, w, l, 1, settings)}"
+    gds = folder / f"{name}.gds"
+    try:
+        if not gds.exists():
+            options = " ".join(f"{key} {value}" for key, value in settings.items())
+            layout, top = _run_magic(f"magic::gencell sg13g2::{model} r1 w {w} l {l} {options}", name, what)
+            _check_body(layout, top, w, l, what)
+            _add_extension_block(layout, top)
+            _store(layout, gds)
+        return Device(model, w, l, 1, gds, name, "magic")
+    except DeviceError as error:
+        magic_failure = error
+
+    # SG13_dev PCell
+    name = f"{model}_{_key('pcell', model, w, l, 1, {})}"
+    gds = folder / f"{name}.gds"
+    if not gds.exists():
+        try:
+            source, top = _run_pcell(RESISTORS[model], f"w={w}u l={l}u b=0", what)
+            layout, cell = _pcell_layers(source, top, name, RESISTOR_LAYERS)
+            _check_body(layout, cell, w, l, what)
+            _add_extension_block(layout, cell)
+            _store(layout, gds)
+        except DeviceError as pcell_failure:
+            raise DeviceError(f"no generator made {what}\n"
+                              f"magic: {magic_failure}\n"
+                              f"klayout SG13_dev PCell: {pcell_failure}") from pcell_failure
+    warnings.warn(f"{name} comes from the SG13_dev PCell, because {magic_failure}", RuntimeWarning, stacklevel=2)
+    return Device(model, w, l, 1, gds, name, "pcell")
+
+
+def _check_resistor(model, w, l):
+    if model not in RESISTORS:
+        raise DeviceError(f"model: {model!r} is not one of {sorted(RESISTORS)}")
+    if w < kit.RULES["Rppd.a"] - 1e-9:
+        raise DeviceError(f"w: {w} um is below the {model} minimum of {kit.RULES['Rppd.a']} um (Rppd.a)")
+    if l < kit.RULES["Rppd.e"] - 1e-9:
+        raise DeviceError(f"l: {l} um is below the {model} minimum of {kit.RULES['Rppd.e']} um (Rppd.e)")
+    for name, value in (("w", w), ("l", l)):
+        if abs(round(value / BODY_STEP) * BODY_STEP - value) > 1e-6:
+            raise DeviceError(f"{name}: {value} um must be a multiple of {BODY_STEP} um")
+
+
+def _check_body(layout, cell, w, l, what):
+    # The body is drawn on the resistor layer alone, and GatPoly forms the ends
+    body = _region(layout, cell, "RPPD")
+    drawn = body.bbox().to_dtype(layout.dbu)
+    if body.count() != 1 or abs(drawn.width() - w) > 1e-6 or abs(drawn.height() - l) > 1e-6:
+        raise DeviceError(f"the generator drew a body of {drawn.width():.3f} um by {drawn.height():.3f} um "
+                          f"for {what}")
+
+
+def _add_extension_block(layout, cell):
+    # EXTBlock covers the ends and the body by Rppd.d and the silicide block
+    # as well, as the PCell draws it.
+    grow = int(round(kit.RULES["Rppd.d"] / layout.dbu))
+    poly = _region(layout, cell, "GatPoly") + _region(layout, cell, "RPPD")
+    cover = poly.sized(grow) + _region(layout, cell, "SalBlock")
+    cell.shapes(layout.layer(*kit.LAYERS["EXTBlock"])).insert(cover.bbox())
+
+
 # ---------------------------------------------------------------------------
 # Magic run
 # ---------------------------------------------------------------------------
 
 
 def _generate(model, w, l, ng, settings, name, gds):
+    finger = kit.snap(w / ng)
+    options = " ".join(f"{key} {value}" for key, value in settings.items())
+    gencell = f"magic::gencell sg13g2::{model} m1 w {finger} l {l} nf {ng} m 1 guard 0 {options}"
+    layout, top = _run_magic(gencell, name, f"{model} w={w} l={l} ng={ng}")
+    _pad_metal1(layout, top)
+    _store(layout, gds)
+
+
+def _run_magic(gencell, name, what):
+    """One gencell line in Magic batch mode; the layout and its flat top cell."""
     magic = shutil.which("magic")
     if magic is None:
         raise DeviceError("magic is not on PATH")
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    finger = kit.snap(w / ng)
-    options = " ".join(f"{key} {value}" for key, value in settings.items())
 
     with tempfile.TemporaryDirectory(prefix="pocsteer-magic-") as work:
         work = Path(work)
@@ -242,7 +353,7 @@ def _generate(model, w, l, ng, settings, name, gds):
         script.write_text(
             f"load {name}_top -silent\n"
             "box 0 0 0 0\n"
-            f"magic::gencell sg13g2::{model} m1 w {finger} l {l} nf {ng} m 1 guard 0 {options}\n"
+            f"{gencell}\n"
             "select top cell\n"
             f"gds write {work / 'out.gds'}\n"
             "quit -noprompt\n"
@@ -253,25 +364,24 @@ def _generate(model, w, l, ng, settings, name, gds):
                 cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
             )
         except (OSError, subprocess.TimeoutExpired, kit.KitError) as error:
-            raise DeviceError(f"magic failed for {model} w={w} l={l} ng={ng}: {error}") from error
+            raise DeviceError(f"magic failed for {what}: {error}") from error
         out = work / "out.gds"
         if run.returncode != 0 or not out.exists():
-            raise DeviceError(f"magic failed for {model} w={w} l={l} ng={ng}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+            raise DeviceError(f"magic failed for {what}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
 
-        layout = _read(out, f"magic for {model} w={w} l={l} ng={ng}")
+        layout = _read(out, f"magic for {what}")
         top = layout.cell(f"{name}_top")
         if top is None or top.bbox().empty():
-            raise DeviceError(f"magic drew nothing for {model} w={w} l={l} ng={ng}")
+            raise DeviceError(f"magic drew nothing for {what}")
         top.flatten(True)
         top.name = name
-        _pad_metal1(layout, top)
-
-        _store(layout, gds)
+    return layout, top
 
 
 def _store(layout, gds):
     # Each process writes its own partial file and renames it, so two builds
     # that make the same device at once never mix their output.
+    gds.parent.mkdir(parents=True, exist_ok=True)
     partial = gds.with_name(f".{gds.stem}.{os.getpid()}.part.gds")
     try:
         layout.write(str(partial), db.SaveLayoutOptions())
@@ -343,54 +453,11 @@ def _grow_to_area(layout, cell, name, area, axis):
 
 
 def _generate_pcell(model, w, l, ng, name, gds):
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise DeviceError("klayout is not on PATH")
-    try:
-        klayout_path = kit.klayout_path()
-    except kit.KitError as error:
-        raise DeviceError(str(error)) from error
-    gds.parent.mkdir(parents=True, exist_ok=True)
     finger = kit.snap(w / ng)
     length = kit.snap(l)
-
-    with tempfile.TemporaryDirectory(prefix="pocsteer-pcell-") as work:
-        work = Path(work)
-        out = work / "out.gds"
-
-        # KLAYOUT_HOME points at the scratch folder to keep a user's own
-        # macros and settings out of the run.
-        environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(work))
-        command = [klayout, "-zz", "-r", str(PCELL_SCRIPT),
-                   "-rd", f"pcell={PCELLS[model]}",
-                   "-rd", f"w={round(finger * ng, 4)}u",
-                   "-rd", f"l={length}u",
-                   "-rd", f"ng={ng}",
-                   "-rd", f"out={out}"]
-        try:
-            run = subprocess.run(command, cwd=work, env=environment, capture_output=True,
-                                 text=True, timeout=KLAYOUT_TIMEOUT)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise DeviceError(f"klayout failed for {model} w={w} l={l} ng={ng}: {error}") from error
-        if run.returncode != 0 or not out.exists():
-            raise DeviceError(f"klayout failed for {model} w={w} l={l} ng={ng}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-
-        source = _read(out, f"klayout for {model} w={w} l={l} ng={ng}")
-        top = source.cell("device")
-        if top is None or top.bbox().empty():
-            raise DeviceError(f"the SG13_dev PCell drew nothing for {model} w={w} l={l} ng={ng}")
-
-    # Device layers, merged
-    layout = db.Layout()
-    layout.dbu = source.dbu
-    cell = layout.create_cell(name)
-    for layer_name in PCELL_LAYERS:
-        index = source.find_layer(*kit.LAYERS[layer_name])
-        if index is None:
-            continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        if not region.is_empty():
-            cell.shapes(layout.layer(*kit.LAYERS[layer_name])).insert(region)
+    source, top = _run_pcell(PCELLS[model], f"w={round(finger * ng, 4)}u l={length}u ng={ng}",
+                             f"{model} w={w} l={l} ng={ng}")
+    layout, cell = _pcell_layers(source, top, name, PCELL_LAYERS)
 
     _check_pcell(layout, cell, model, finger, length, ng)
     _cover_thick_oxide(layout, cell, model)
@@ -404,6 +471,57 @@ def _generate_pcell(model, w, l, ng, name, gds):
     _grow_to_area(layout, cell, "GatPoly", kit.RULES["Gat.e"], "y")
 
     _store(layout, gds)
+
+
+def _run_pcell(pcell, params, what):
+    """One SG13_dev PCell drawn by klayout -zz; the layout and its flat top cell."""
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise DeviceError("klayout is not on PATH")
+    try:
+        klayout_path = kit.klayout_path()
+    except kit.KitError as error:
+        raise DeviceError(str(error)) from error
+
+    with tempfile.TemporaryDirectory(prefix="pocsteer-pcell-") as work:
+        work = Path(work)
+        out = work / "out.gds"
+
+        # KLAYOUT_HOME points at the scratch folder to keep a user's own
+        # macros and settings out of the run.
+        environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(work))
+        command = [klayout, "-zz", "-r", str(PCELL_SCRIPT),
+                   "-rd", f"pcell={pcell}",
+                   "-rd", f"params={params}",
+                   "-rd", f"out={out}"]
+        try:
+            run = subprocess.run(command, cwd=work, env=environment, capture_output=True,
+                                 text=True, timeout=KLAYOUT_TIMEOUT)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise DeviceError(f"klayout failed for {what}: {error}") from error
+        if run.returncode != 0 or not out.exists():
+            raise DeviceError(f"klayout failed for {what}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+        source = _read(out, f"klayout for {what}")
+        top = source.cell("device")
+        if top is None or top.bbox().empty():
+            raise DeviceError(f"the SG13_dev PCell drew nothing for {what}")
+    return source, top
+
+
+def _pcell_layers(source, top, name, kept):
+    """A new layout whose one cell holds the merged kept layers of top."""
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    cell = layout.create_cell(name)
+    for layer_name in kept:
+        index = source.find_layer(*kit.LAYERS[layer_name])
+        if index is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        if not region.is_empty():
+            cell.shapes(layout.layer(*kit.LAYERS[layer_name])).insert(region)
+    return layout, cell
 
 
 def _check_pcell(layout, cell, model, finger, length, ng):

@@ -2,7 +2,10 @@
 # kit.py    SG13G2 layers, rule values and tool paths
 # ============================================================================
 
+import functools
 import os
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -23,6 +26,7 @@ LAYERS = {
     "Metal2.pin":  (10, 2),
     "Metal2.text": (10, 25),
     "pSD":         (14, 0),
+    "SalBlock":    (28, 0),
     "Via1":        (19, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
@@ -82,6 +86,13 @@ RULES = {
     "Vn.b":   0.22,
     "Vn.b1":  0.29,
     "Vn.c1":  0.05,
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
+    "Sal.a":  0.42,
+    "Sal.b":  0.42,
     "LU.b":   20.0,
 }
 
@@ -96,6 +107,12 @@ MARGINS = {
 # Process Specification, section 2.15).
 CURRENT_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0,
                      "Metal4": 2.0, "Metal5": 2.0}
+
+# Rppd body, contacts and vias at the same temperature (SG13G2 Process
+# Specification, sections 2.8 and 2.15), mA per um of width or per cut
+RPPD_MA_PER_UM = 1.2
+CONT_MA = 0.3
+VIA_MA = 0.4
 
 # Shortest channel of each device flavour, um
 LMIN = {"lv": 0.13, "hv": 0.45}
@@ -149,3 +166,93 @@ def contacted(finger):
 def snap(value):
     """Round a length in um to the 5 nm grid."""
     return round(round(value / GRID) * GRID, 4)
+
+
+# ---------------------------------------------------------------------------
+# Rppd model
+# ---------------------------------------------------------------------------
+# ngspice's default nominal temperature, since the model card sets none
+TNOM = 27.0
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class PolyResistor:
+    """Resistance of one straight rppd segment from the kit's model values.
+
+    sheet is in ohm per square by resistor corner, widening in um and head
+    in ohm um at each end.
+    """
+
+    sheet: dict
+    widening: float
+    head: float
+    tc1: float
+    tc2: float
+    tc1_head: float
+
+    def ohm(self, w, l, corner="typ", temp=TNOM):
+        """Resistance of a w by l um segment."""
+        delta = temp - TNOM
+        body = self.sheet[corner] * l / (w + self.widening) * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
+        return body + 2 * self.head / w * (1 + self.tc1_head * delta)
+
+    def length(self, w, ohm, corner="typ"):
+        """Body length in um that gives ohm at the nominal temperature."""
+        return (ohm - 2 * self.head / w) * (w + self.widening) / self.sheet[corner]
+
+
+def _model_text(models, name):
+    path = Path(models) / name
+    try:
+        return path, path.read_text()
+    except OSError as error:
+        raise KitError(f"kit: cannot read {path}: {error.strerror or error}") from error
+
+
+def _block(text, start, end, path, what):
+    match = re.search(rf"^{start}\b(.*?)^{end}\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise KitError(f"kit: {path} holds no {what}")
+    return re.sub(r"\n\+", " ", match.group(1))
+
+
+def _value(text, pattern, path, what):
+    match = re.search(pattern, text, re.I)
+    if match is None:
+        raise KitError(f"kit: {path} gives no {what}")
+    return float(match.group(1))
+
+
+def rppd():
+    """The rppd values of the kit's ngspice models."""
+    return _read_rppd(str(tech_dir() / "ngspice" / "models"))
+
+
+@functools.lru_cache(maxsize=None)
+def _read_rppd(models):
+    path, text = _model_text(models, "cornerRES.lib")
+    sheet = {}
+    for corner in ("typ", "bcs", "wcs"):
+        block = _block(text, rf"\.lib\s+res_{corner}", r"\.endl", path, f"res_{corner} section")
+        sheet[corner] = _value(block, rf"\brsh_rppd\s*=\s*({NUMBER})", path, f"rsh_rppd at res_{corner}")
+
+    path, text = _model_text(models, "resistors_mod.lib")
+    device = _block(text, r"\.subckt\s+rppd", r"\.ends", path, "rppd subcircuit")
+    card = _block(text, r"\.model\s+res_rppd", r"\.ends", path, "res_rppd model card")
+
+    # The subcircuit widens w for the model's W, and the model card widens it
+    # once more by xw, given in um.
+    offset = _value(device, rf"\bweff\s*=\s*w\s*\+\s*({NUMBER})", path, "weff = w + offset for rppd")
+    xw = _value(card, rf"\bxw\s*=\s*({NUMBER})", path, "xw for res_rppd")
+    if not re.search(r"\brz\s*=\s*rzspec\s*/\s*w\b", device) or not re.search(r"\brc\s*=\s*rz\b", card):
+        raise KitError(f"kit: {path} no longer sets the rppd head resistance as rzspec / w")
+    return PolyResistor(
+        sheet=sheet,
+        widening=offset * 1e6 + xw,
+        head=_value(device, rf"\brzspec\s*=\s*({NUMBER})", path, "rzspec for rppd") * 1e6,
+        tc1=_value(card, rf"\btc1\s*=\s*({NUMBER})", path, "tc1 for res_rppd"),
+        tc2=_value(card, rf"\btc2\s*=\s*({NUMBER})", path, "tc2 for res_rppd"),
+        tc1_head=_value(card, rf"\btc1rc\s*=\s*({NUMBER})", path, "tc1rc for res_rppd"),
+    )

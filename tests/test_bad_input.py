@@ -76,6 +76,14 @@ def refused(sandbox, capsys, argv, parameter, piece):
     (["prim", "unitarray", "--units", "128"], "units:", "from 1 to 127"),
     (["prim", "unitarray", "--units", "-3"], "units:", "from 1 to 127"),
     (["prim", "swpair", "--fingers", "3"], "fingers:", "from 4 to 64"),
+    (["prim", "loads", "--value", "0"], "value:", "1 to 5000 ohm"),
+    (["prim", "loads", "--value", "-50"], "value:", "1 to 5000 ohm"),
+    (["prim", "loads", "--value", "fifty"], "argument --value:", "not a number, it must be 1 to 5000 ohm"),
+    (["prim", "loads", "--value", "1e400"], "argument --value:", "not a finite number, it must be 1 to 5000 ohm"),
+    (["prim", "loads", "--value", "20"], "value:", "below the 0.5 um of Rppd.e"),
+    (["prim", "loads", "--segments", "many"], "argument --segments:", "not a whole number"),
+    (["prim", "loads", "--segments", "0"], "segments:", "from 1 to 16"),
+    (["prim", "loads", "--w", "0.45u"], "w:", "0.5 to 20 um"),
 ], ids=lambda value: " ".join(value) if isinstance(value, list) else None)
 def test_size_is_refused(sandbox, capsys, argv, parameter, piece):
     refused(sandbox, capsys, [*argv, "-o", "out"], parameter, piece)
@@ -215,6 +223,7 @@ COMPANIONS = {
     ("swpair", "fingers"): {"w": 19.2},
     ("swpair", "w"): {"fingers": 64},
     ("swpair", "l"): {"flavour": "hv"},
+    ("loads", "value"): {"segments": 1},
 }
 
 
@@ -222,7 +231,7 @@ def bounded():
     for primitive in prims.PRIMITIVES:
         for item in primitive.parameters():
             meta = item.metadata
-            if meta["kind"] in ("length", "count"):
+            if meta["kind"] in ("length", "count", "resistance"):
                 yield pytest.param(primitive, item.name, meta, id=f"{primitive.command}-{item.name}")
 
 
@@ -243,16 +252,26 @@ def test_lower_bound(primitive, name, meta):
 
 
 SECTIONS = {"unitarray": "1 Unit current-source array", "swpair": "2 Differential switch pair",
-            "ring": "3 Guard ring and the enclosure check"}
+            "ring": "3 Guard ring and the enclosure check", "loads": "4 Load resistors"}
+UNITS = {"length": " um", "resistance": " ohm"}
+
+
+def datasheet_section(heading):
+    """The text of a numbered section, from whichever datasheet holds it."""
+    for path in sorted((ROOT / "doc").glob("*.rst")):
+        text = path.read_text()
+        if f"{heading}\n===" not in text:
+            continue
+        start = text.index(f"{heading}\n===")
+        following = [text.index(other) for other in SECTIONS.values() if other in text and text.index(other) > start]
+        return text[start:min(following, default=len(text))]
+    raise AssertionError(f"no datasheet holds the section {heading}")
 
 
 @pytest.mark.parametrize("primitive, name, meta", list(bounded()))
 def test_bounds_are_in_the_datasheet(primitive, name, meta):
-    text = (ROOT / "doc" / "prims.rst").read_text()
-    start = text.index(f"{SECTIONS[primitive.command]}\n===")
-    following = [text.index(heading) for heading in SECTIONS.values() if text.index(heading) > start]
-    section = text[start:min(following, default=len(text))]
-    unit = " um" if meta["kind"] == "length" else ""
+    section = datasheet_section(SECTIONS[primitive.command])
+    unit = UNITS.get(meta["kind"], "")
     assert f"{show(meta['least'])} to {show(meta['most'])}{unit}" in section
 
 

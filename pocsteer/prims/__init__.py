@@ -3,6 +3,7 @@
 # ============================================================================
 
 from .base import ParameterError, Primitive
+from .loads import Loads
 from .ring import Ring
 from .swpair import SwitchPair
 from .unitarray import UnitArray
@@ -10,11 +11,12 @@ from .unitarray import UnitArray
 # Registry
 # The command, the Makefile and the prims sign-off follow this tuple, so a new
 # primitive is added here and nowhere else.
-PRIMITIVES = (UnitArray, SwitchPair, Ring)
+PRIMITIVES = (UnitArray, SwitchPair, Ring, Loads)
 
 unit_array = UnitArray.function()
 switch_pair = SwitchPair.function()
 ring = Ring.function()
+loads = Loads.function()
 
 
 def by_command():

@@ -46,6 +46,10 @@ def counts(least, most, about):
     return field(default=None, metadata=dict(kind="counts", least=least, most=most, about=about, option=True))
 
 
+def resistance(default, least, most, about):
+    return field(default=default, metadata=dict(kind="resistance", least=least, most=most, about=about, option=True))
+
+
 def current(default, least, most, about):
     return field(default=default, metadata=dict(kind="current", least=least, most=most, about=about, option=False))
 
@@ -69,6 +73,8 @@ def allowed(meta):
         return f"{show(meta['least'])} to {show(meta['most'])} um"
     if kind == "current":
         return f"{show(meta['least'])} to {show(meta['most'])} mA"
+    if kind == "resistance":
+        return f"{show(meta['least'])} to {show(meta['most'])} ohm"
     if kind == "count":
         return f"a whole number from {meta['least']} to {meta['most']}"
     if kind == "counts":
@@ -78,10 +84,13 @@ def allowed(meta):
     return f"an identifier of at most {NAME_MOST} characters (a letter, then letters, digits or underscores)"
 
 
+UNITS = {"length": "um", "current": "mA", "resistance": "ohm"}
+
+
 def check_field(name, meta, value):
     kind = meta["kind"]
-    if kind in ("length", "current"):
-        unit = "um" if kind == "length" else "mA"
+    if kind in UNITS:
+        unit = UNITS[kind]
         if not is_number(value) or not math.isfinite(value):
             raise ParameterError(f"{name}: {value!r} is not a finite number, it must be {allowed(meta)}")
         if not meta["least"] - 1e-9 <= value <= meta["most"] + 1e-9:

@@ -1,0 +1,26 @@
+rl50 load bench: each rppd load at the full-scale leg current
+* ============================================================================
+* load.sp    resistance of both rl50 loads at full-scale current
+* ============================================================================
+
+* Full-scale leg current of dac5 in each load
+.param ileg = 3.52m
+
+* A ends at the supply through sense sources, B ends pulled by the legs
+Vtt     vtt  0   {vdd}
+Vsense1 vtt  a1  0
+Vsense2 vtt  a2  0
+Ileg1   b1   0   {ileg}
+Ileg2   b2   0   {ileg}
+
+xdut a1 b1 a2 b2 rl50
+
+.control
+op
+let r1 = (v(a1) - v(b1)) / i(vsense1)
+let r2 = (v(a2) - v(b2)) / i(vsense2)
+echo "r_ohm = $&r1"
+echo "r_ohm = $&r2"
+.endc
+
+.end
