@@ -3,6 +3,7 @@
 # ============================================================================
 
 from .base import ParameterError, Primitive
+from .loads import Loads
 from .mirror import CascodeMirror
 from .ring import Ring
 from .swpair import SwitchPair
@@ -11,11 +12,12 @@ from .unitarray import UnitArray
 # Registry
 # The command, the Makefile and the prims sign-off follow this tuple, so a new
 # primitive is added here and nowhere else.
-PRIMITIVES = (UnitArray, SwitchPair, CascodeMirror, Ring)
+PRIMITIVES = (UnitArray, SwitchPair, CascodeMirror, Loads, Ring)
 
 unit_array = UnitArray.function()
 switch_pair = SwitchPair.function()
 cascode_mirror = CascodeMirror.function()
+loads = Loads.function()
 ring = Ring.function()
 
 
