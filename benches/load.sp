@@ -6,7 +6,10 @@ rl50 load bench: each rppd load at the full-scale leg current
 * Full-scale leg current of dac5 in each load
 .param ileg = 3.52m
 
-* A ends at the supply through sense sources, B ends pulled by the legs
+* A ends at VDDL through sense sources, B ends pulled by the legs
+* In dac5 the A ends sit at VTT. The rppd model has no term that depends on
+* the potential over the substrate that matters here: the mos_tt and mos_ss
+* decks run with the A ends at VDDH read within 10 ppm of these.
 Vtt     vtt  0   {vdd}
 Vsense1 vtt  a1  0
 Vsense2 vtt  a2  0

@@ -274,3 +274,23 @@ dac5 in steps 3 and 4, the powerup bench in step 5), and no limit was eased.
      - Row powerup_settled, and a measurement test with a bench that raises
        VDDL early
      - Not built yet, steps 3 and 5
+
+4 Points found sound
+====================
+
+The reviews also worked through points of the plan that they found sound
+(Design review of the plan, section 3). Those that a step of this project
+measures again are listed below with the run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Point
+     - Covered by
+     - Step
+   * - The rppd load stays within 40 ohm to 60 ohm over the corners
+     - Load bench on the extracted rl50 and row load_resistance at all
+       three corners in the prims sign-off: 46.167 ohm at mos_ff to
+       54.356 ohm at mos_ss (Primitives, section 8.2)
+     - 2

@@ -207,8 +207,8 @@ def _check(model, w, l, ng):
     finger = w / ng
     if finger < kit.WMIN - 1e-9:
         raise DeviceError(f"w: a finger of {finger:.3f} um is below the kit minimum of {kit.WMIN} um")
-    if not kit.contacted(finger):
-        raise DeviceError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+    if not (kit.on_gate_grid(finger) and kit.on_gate_grid(l)):
+        raise DeviceError(f"w, l: a finger of {finger:.4f} um by {l:.4f} um is off the 10 nm gate grid")
 
 
 def mos(model, w, l, ng=1, **options):

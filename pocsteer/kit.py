@@ -54,6 +54,7 @@ VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 # ---------------------------------------------------------------------------
 
 GRID = 0.005
+GATE_GRID = 0.01
 
 RULES = {
     "Act.a":  0.15,
@@ -156,12 +157,14 @@ def klayout_path(name=NAME):
     return tech_dir(name) / "klayout"
 
 
-def contacted(finger):
-    """Whether the kit's generators contact a finger of this width in um.
+def on_gate_grid(value):
+    """Whether a gate width or length in um lies on the generators' 10 nm grid.
 
-    A finger under 0.3 um gets no contacts unless it lies on the 10 nm grid.
+    Magic draws every gate on that grid, so another size would be drawn
+    rounded and differ from the schematic, and a finger under 0.3 um off it
+    would get no contacts.
     """
-    return finger >= 0.3 or abs(round(finger / 0.01) * 0.01 - finger) <= 1e-6
+    return abs(round(value / GATE_GRID) * GATE_GRID - value) <= 1e-6
 
 
 def snap(value):

@@ -80,15 +80,17 @@ def centroid(rows, cols, groups):
 
     # odd units nearest the centre
     # The smallest odd group takes the nearest site, because a leftover unit moves a small
-    # group's centroid the most. Two leftovers may share a point-symmetric pair, so the four
-    # sites around the centre hold four one-unit groups.
+    # group's centroid the most. Sites of one point-symmetric pair are taken one after the
+    # other, so two leftovers share a pair and the four sites around the centre hold four
+    # one-unit groups.
     def distance(site):
         return (2 * site[0] - rows + 1) ** 2 + (2 * site[1] - cols + 1) ** 2
 
     def pair(site):
         return site if site[0] < rows // 2 else (rows - 1 - site[0], cols - 1 - site[1])
 
-    nearest = sorted(((row, col) for row in range(rows) for col in range(cols)), key=lambda site: (distance(site), site))
+    nearest = sorted(((row, col) for row in range(rows) for col in range(cols)),
+                     key=lambda site: (distance(site), pair(site), site))
     taken = set()
     for place_index, index in enumerate(sorted(odd, key=lambda index: (groups[index], index))):
         row, col = nearest[place_index]

@@ -207,6 +207,33 @@ def test_a_length_in_um_given_as_metres_gets_a_hint():
         prims.unit_array(31, w=48)
 
 
+@pytest.mark.parametrize("function, options, parameter", [
+    (prims.unit_array, {"l": 2.005e-6}, "l:"),
+    (prims.unit_array, {"w": 48.04e-6, "fingers": 8}, "w:"),
+    (prims.switch_pair, {"l": 0.135e-6}, "l:"),
+    (prims.switch_pair, {"w": 2.02e-6, "fingers": 4}, "w:"),
+    (prims.cascode_mirror, {"l": 0.455e-6}, "l:"),
+    (prims.cascode_mirror, {"cascode_l": 0.495e-6}, "cascode_l:"),
+    (prims.cascode_mirror, {"w": 1.505e-6}, "w:"),
+    (prims.cascode_mirror, {"cascode_w": 0.6026e-6}, "cascode_w:"),
+], ids=str)
+def test_gate_sizes_off_the_grid_are_refused(function, options, parameter):
+    # Magic draws gates on the 10 nm grid, so these would differ from the
+    # schematic in LVS (a probe found l 0.455 um and w 0.305 um failing)
+    with pytest.raises(ParameterError, match=f"^{parameter} .*10 nm grid"):
+        function(**options)
+
+
+@pytest.mark.parametrize("function, options", [
+    (prims.unit_array, {"l": 2.01e-6}),
+    (prims.unit_array, {"w": 48.08e-6, "fingers": 8}),
+    (prims.switch_pair, {"l": 0.14e-6}),
+    (prims.cascode_mirror, {"l": 0.46e-6, "cascode_l": 0.5e-6, "w": 1.51e-6, "cascode_w": 0.61e-6}),
+], ids=str)
+def test_gate_sizes_on_the_grid_stand(function, options):
+    function(**options)
+
+
 def test_lengths_are_metres():
     array = prims.unit_array(31, w=32e-6, l=1e-6)
     assert (array.w, array.l) == (32.0, 1.0)
@@ -221,7 +248,7 @@ def test_lengths_are_metres():
 COMPANIONS = {
     ("unitarray", "fingers"): {"w": 120.0},
     ("swpair", "fingers"): {"w": 19.2},
-    ("swpair", "w"): {"fingers": 64},
+    ("swpair", "w"): {"fingers": 40},
     ("swpair", "l"): {"flavour": "hv"},
     ("loads", "value"): {"segments": 1},
 }

@@ -348,8 +348,10 @@ def test_thick_oxide_left_off_lv(hv_pcell):
     ("sg13_hv_nmos", 1.0,   0.4,  1, "hv minimum"),
     ("sg13_hv_pmos", 1.0,   0.44, 1, "hv minimum"),
     ("sg13_lv_nmos", 0.14,  0.13, 1, "kit minimum"),
-    ("sg13_lv_nmos", 0.155, 0.13, 1, "multiple of 0.01"),
-    ("sg13_lv_nmos", 0.62,  0.13, 4, "multiple of 0.01"),
+    ("sg13_lv_nmos", 0.155, 0.13, 1, "10 nm gate grid"),
+    ("sg13_lv_nmos", 0.62,  0.13, 4, "10 nm gate grid"),
+    ("sg13_lv_nmos", 1.505, 0.13, 1, "10 nm gate grid"),
+    ("sg13_hv_nmos", 1.5,   0.455, 1, "10 nm gate grid"),
 ])
 def test_refused(cache, model, w, l, ng, message):
     with pytest.raises(DeviceError, match=message):

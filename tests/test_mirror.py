@@ -70,6 +70,22 @@ def test_groups_share_the_centroid(ratio):
         assert abs(centre_row - (len(grid) - 1) / 2) <= 1.0
 
 
+def test_every_ratio_places():
+    # Two odd counts with no spare site once failed, 3:5 and 33:31 among them
+    most = CascodeMirror.__dataclass_fields__["ratio"].metadata["most"]
+    for output in range(1, most + 1):
+        for input_ in range(1, most + 1):
+            assert len(CascodeMirror(ratio=(output, input_)).grid()) >= 1
+
+
+@pytest.mark.parametrize("ratio", [(3, 5), (33, 31), (1, 3)], ids=str)
+def test_two_odd_counts_build(tmp_path, ratio):
+    mirror = CascodeMirror(ratio=ratio, name="cm")
+    mirror.write(tmp_path / "cm")
+    header, devices = subckt(tmp_path / "cm" / "cm.spice")
+    assert sum(device[0].startswith("XMO") for device in devices) == ratio[0]
+
+
 def test_ratio_forms_agree():
     assert prims.cascode_mirror(ratio="32:31") == prims.cascode_mirror(ratio=(32, 31)) == prims.cascode_mirror()
     assert prims.cascode_mirror(ratio=[1, 2]).ratio == (1, 2)

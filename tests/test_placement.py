@@ -91,26 +91,34 @@ def test_centroid_shares_pairs_between_leftovers(groups):
 
 
 def test_centroid_refuses_even_group_left_short():
-    # seven leftovers touch five pairs, so eleven pairs remain for twelve
-    with pytest.raises(PlacementError, match=r"group 7 \(24 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
-        place(31, [1, 1, 1, 1, 1, 1, 1, 24])
+    # seven leftovers touch four pairs, so twelve pairs remain for thirteen
+    with pytest.raises(PlacementError, match=r"group 7 \(26 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        centroid(4, 8, [1, 1, 1, 1, 1, 1, 1, 26])
 
 
 def test_centroid_refuses_even_group_left_short_when_listed_first():
     # odd groups reserve their pairs first, so the shortage falls on the even group
-    with pytest.raises(PlacementError, match=r"group 0 \(24 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
-        place(31, [24, 1, 1, 1, 1, 1, 1, 1])
+    with pytest.raises(PlacementError, match=r"group 0 \(26 units\) cannot be placed in point-symmetric pairs on a 4 x 8 core"):
+        centroid(4, 8, [26, 1, 1, 1, 1, 1, 1, 1])
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([25, 1, 1, 1, 1, 1, 1], r"group 0 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
-    ([1, 1, 1, 1, 1, 1, 25], r"group 6 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+    ([25] + [1] * 8, r"group 0 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
+    ([1] * 8 + [25], r"group 8 \(25 units\) has no spare pair of sites for its odd unit on a 4 x 8 core"),
 ])
 def test_centroid_refuses_odd_groups_past_spare_pairs(groups, message):
-    # twelve pairs and the five pairs that six single units touch leave no pair
-    # for the last leftover
+    # twelve pairs and the four pairs that eight single units share leave no
+    # pair for the last leftover
     with pytest.raises(PlacementError, match=message):
-        place(31, groups)
+        centroid(4, 8, groups)
+
+
+@pytest.mark.parametrize("groups", [[1, 1], [1, 3], [3, 5], [31, 33], [5, 1, 1, 1]], ids=str)
+def test_two_leftovers_share_one_pair(groups):
+    # With no spare site, two odd groups must put their leftovers on the two
+    # sites of one point-symmetric pair.
+    rows, cols, grid = place(sum(groups), groups)
+    check_centroids(grid, groups)
 
 
 @pytest.mark.parametrize("groups", [[1] * 6, [2, 1, 1, 1, 1, 1]], ids=str)

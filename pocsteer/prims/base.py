@@ -152,6 +152,13 @@ def check_length(name, value, flavour):
     if value < least - 1e-9:
         raise ParameterError(f"{name}: {show(float(value))} um is below the {flavour} minimum, "
                              f"it must be at least {least} um")
+    check_gate_grid(name, "a gate length", value)
+
+
+def check_gate_grid(name, what, value):
+    if not kit.on_gate_grid(value):
+        raise ParameterError(f"{name}: {what} of {value:.4f} um is off the 10 nm grid that the device "
+                             f"generators draw gates on, it must be a multiple of 0.01 um")
 
 
 def check_finger(w, fingers, least, most):
@@ -159,8 +166,7 @@ def check_finger(w, fingers, least, most):
     if not least - 1e-9 <= finger <= most + 1e-9:
         raise ParameterError(f"w: {show(float(w))} um over {fingers} fingers gives {finger:.3f} um a finger, "
                              f"it must be {show(least)} to {show(most)} um a finger")
-    if not kit.contacted(finger):
-        raise ParameterError(f"w: a finger of {finger:.4f} um under 0.3 um must be a multiple of 0.01 um")
+    check_gate_grid("w", "a finger", finger)
 
 
 # ---------------------------------------------------------------------------

@@ -54,12 +54,12 @@ class SwitchPair(Primitive):
     def __post_init__(self):
         super().__post_init__()
         check_length("l", self.l, self.flavour)
-        check_finger(self.w, self.fingers, FINGER_LEAST[self.flavour], FINGER_MOST)
         least = ceil(self.current_ma / STRIP_MA - 1e-9)
         if self.fingers < least:
             raise ParameterError(f"fingers: {self.fingers} fingers carry {self.current_ma / self.fingers:.3f} mA each "
                                  f"of {self.current_ma} mA, above the {STRIP_MA:.2f} mA of a {STRIP} um Metal1 strip, "
                                  f"so fingers must be from {least} to 64")
+        check_finger(self.w, self.fingers, FINGER_LEAST[self.flavour], FINGER_MOST)
         if self.name is None:
             object.__setattr__(self, "name", "sw1")
 

@@ -9,8 +9,8 @@ import klayout.db as db
 
 from .. import devices, kit, placement
 from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
-from .base import (Primitive, ParameterError, cell_name, check_finger, choice, count, counts, current,
-                   length, show)
+from .base import (Primitive, ParameterError, cell_name, check_finger, check_gate_grid, choice, count, counts,
+                   current, length, show)
 from .ring import Ring
 
 UNIT_CURRENT_MA = 3.2 / 31
@@ -68,6 +68,7 @@ class UnitArray(Primitive):
     def __post_init__(self):
         super().__post_init__()
         check_finger(self.w, self.fingers, FINGER_LEAST, FINGER_MOST)
+        check_gate_grid("l", "a gate length", self.l)
         if self.groups is None:
             object.__setattr__(self, "groups", tuple(placement.default_groups(self.units)))
         else:

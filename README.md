@@ -5,10 +5,10 @@ converters on IHP SG13G2, and the blocks built from them. A primitive is a
 generator: given its parameters it writes a GDS layout, an xschem schematic
 and symbol, and the SPICE netlist that xschem makes from the schematic.
 
-The library now holds the unit current-source array, the differential switch
-pair and the guard ring, with the guard-ring enclosure check. The cascode
-mirror, the rppd loads, dac5 and the LDO follow. Open items stand in
-`signoff/pending`.
+The library holds its five primitives: the unit current-source array, the
+differential switch pair, the cascode mirror, the rppd loads and the guard
+ring, with the guard-ring enclosure check. dac5 and the LDO follow. Open items
+stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -26,6 +26,8 @@ The primitives can be made one at a time:
 
     pocsteer prim unitarray --units 31 --pattern centroid --dummies 1 --ring ptap -o build/cs31
     pocsteer prim swpair --w 2u --l 0.13u --fingers 4 -o build/sw1
+    pocsteer prim mirror --ratio 32:31 --flavour nmos_hv -o build/cm1
+    pocsteer prim loads --value 50 -o build/rl50
     pocsteer prim ring --kind ptap -o build/ring
 
 or from Python, with lengths in metres:
@@ -81,6 +83,6 @@ holds rows for parts that are not built yet. That verdict is not a sign-off.
 |---|---|
 | pocsteer/ | The package: kit, devices, drawing, schematic writer, placement, primitives, checks, command |
 | benches/ | ngspice decks run by the sign-off |
-| signoff/ | Sign-off configurations, the locked limits and the pending list. prims_rc.toml is a study configuration, run outside CI |
+| signoff/ | Sign-off configurations, the locked limits and the pending list. prims_rc.toml and prims_hand.toml are study configurations, run outside CI |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted-fault patches |
 | doc/ | Datasheets and the design review table |
