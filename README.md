@@ -74,8 +74,9 @@ The project needs these tools on the PATH, with the kit in `$PDK_ROOT`:
 | ngspice | Benches |
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` |
 
-`signoff run signoff/prims.toml` ends with SIGNOFF OPEN while the pending list
-holds rows for parts that are not built yet. That verdict is not a sign-off.
+`signoff run signoff/prims.toml` ends with SIGNOFF PASS, and only a run whose
+last line is SIGNOFF PASS is signed off. The rows of dac5 and the LDO stay in
+the pending list until those blocks are built.
 
 ## Layout of the repository
 
