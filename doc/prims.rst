@@ -566,7 +566,7 @@ message that says so. The fallback gives a legal device cell for other uses.
 8 Sign-off figures
 ==================
 
-The figures in this section come from ``make signoff`` at commit COMMITREF,
+The figures in this section come from ``make signoff`` at commit b86badf,
 which ends with SIGNOFF PASS, unless a paragraph names another run. The
 configuration signs off the five default cells and five variants: cs31seg
 (cs31 grouped 8, 8, 8, 4, 2, 1 as in dac5), cs127 (127 units), sw1hv
@@ -584,7 +584,7 @@ ring     pass          1 device, 4 ports     7.47 um x 8.21 um       0.43 fF    
 cs31seg  pass          60 devices, 8 ports   215.8 um x 64.8 um      946.6 fF            1.500 um
 cs127    pass          180 devices, 9 ports  379.82 um x 101.82 um   3689.2 fF           1.500 um
 sw1hv    pass          10 devices, 6 ports   25.7 um x 10.27 um      16.85 fF            0.870 um
-cm1p     pass          8 devices, 4 ports    28.52 um x 30.38 um     34.53 fF            1.220 um
+cm1p     pass          16 devices, 4 ports   28.52 um x 56.1 um      65.26 fF            1.220 um
 ringn    pass          1 device, 4 ports     10.65 um x 10.9 um      1.96 fF             3.810 um
 =======  ============  ====================  ======================  ==================  =========
 
@@ -607,7 +607,7 @@ The unit mismatch is measured at mos_tt by the sign-off run, with 40 samples,
 and by ``signoff sim signoff/prims.toml unit --samples 200 --out
 build/study/unit200 -j 8``, which was run at commit dcb9820. Both are listed
 below against the limit of at most 1 % sigma/mean. The sign-off figure is the
-same at dcb9820 and at COMMITREF.
+same at dcb9820 and at b86badf.
 
 ============  =======  ==========  ======================  ========
 Run           Samples  Sigma/mean  Unit current            Sigma
@@ -656,7 +656,7 @@ output conductance of the mirror units and the VDS difference between the
 input and output units. The study configuration signoff/prims_hand.toml reads
 the operating point of cm1 on its schematic netlist with ``signoff sim
 signoff/prims_hand.toml mirror_hand --schematic --corner mos_tt --out
-build/study/mirror_hand``, at commit COMMITREF. One output unit has gds / id of
+build/study/mirror_hand``, at commit b86badf. One output unit has gds / id of
 0.0952 per V, and the output cascode has gds / gm of 0.0235. OUT sits 0.754 V
 above IN, so the output unit's drain sits 17.7 mV above the input unit's by
 gds / gm of the cascode, and 14.9 mV above it in the simulation. The hand
