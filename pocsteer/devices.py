@@ -225,30 +225,9 @@ def mos(model, w, l, ng=1, **options):
     _check(model, w, l, ng)
     settings = {"topc": 1, "botc": 0, "viasrc": 0, "viadrn": 0, "viagate": 0}
     settings.update(options)
-    folder = cache_dir()
-
-    # Magic first
-    name = f"{model}_{_key('magic', model, w, l, ng, settings)}"
-    gds = folder / f"{name}.gds"
-    try:
-        if not gds.exists():
-            _generate(model, w, l, ng, settings, name, gds)
-        return Device(model, w, l, ng, gds, name, "magic")
-    except DeviceError as error:
-        magic_failure = error
-
-    # SG13_dev PCell
-    name = f"{model}_{_key('pcell', model, w, l, ng, {})}"
-    gds = folder / f"{name}.gds"
-    if not gds.exists():
-        try:
-            _generate_pcell(model, w, l, ng, name, gds)
-        except DeviceError as pcell_failure:
-            raise DeviceError(f"no generator made {model} w={w} l={l} ng={ng}\n"
-                              f"magic: {magic_failure}\n"
-                              f"klayout SG13_dev PCell: {pcell_failure}") from pcell_failure
-    warnings.warn(f"{name} comes from the SG13_dev PCell, because {magic_failure}", RuntimeWarning, stacklevel=2)
-    return Device(model, w, l, ng, gds, name, "pcell")
+    return _made(model, w, l, ng, settings, f"{model} w={w} l={l} ng={ng}",
+                 lambda name, gds: _generate(model, w, l, ng, settings, name, gds),
+                 lambda name, gds: _generate_pcell(model, w, l, ng, name, gds))
 
 
 def resistor(model, w, l):
@@ -263,38 +242,50 @@ def resistor(model, w, l):
     _check_resistor(model, w, l)
     settings = {"m": 1, "nx": 1, "guard": 0, "bar": 0, "vias": 0, "doports": 0}
     what = f"{model} w={w} l={l}"
+
+    def magic(name, gds):
+        options = " ".join(f"{key} {value}" for key, value in settings.items())
+        layout, top = _run_magic(f"magic::gencell sg13g2::{model} r1 w {w} l {l} {options}", name, what)
+        _check_body(layout, top, w, l, what)
+        _add_extension_block(layout, top)
+        _store(layout, gds)
+
+    def pcell(name, gds):
+        source, top = _run_pcell(RESISTORS[model], f"w={w}u l={l}u b=0", what)
+        layout, cell = _pcell_layers(source, top, name, RESISTOR_LAYERS)
+        _check_body(layout, cell, w, l, what)
+        _add_extension_block(layout, cell)
+        _store(layout, gds)
+
+    return _made(model, w, l, 1, settings, what, magic, pcell)
+
+
+def _made(model, w, l, ng, settings, what, magic, pcell):
+    """A cached device cell from Magic, or else from the SG13_dev PCell with a warning."""
     folder = cache_dir()
 
     # Magic first
-    name = f"{model}_{_key('magic', model, w, l, 1, settings)}"
+    name = f"{model}_{_key('magic', model, w, l, ng, settings)}"
     gds = folder / f"{name}.gds"
     try:
         if not gds.exists():
-            options = " ".join(f"{key} {value}" for key, value in settings.items())
-            layout, top = _run_magic(f"magic::gencell sg13g2::{model} r1 w {w} l {l} {options}", name, what)
-            _check_body(layout, top, w, l, what)
-            _add_extension_block(layout, top)
-            _store(layout, gds)
-        return Device(model, w, l, 1, gds, name, "magic")
+            magic(name, gds)
+        return Device(model, w, l, ng, gds, name, "magic")
     except DeviceError as error:
         magic_failure = error
 
     # SG13_dev PCell
-    name = f"{model}_{_key('pcell', model, w, l, 1, {})}"
+    name = f"{model}_{_key('pcell', model, w, l, ng, {})}"
     gds = folder / f"{name}.gds"
     if not gds.exists():
         try:
-            source, top = _run_pcell(RESISTORS[model], f"w={w}u l={l}u b=0", what)
-            layout, cell = _pcell_layers(source, top, name, RESISTOR_LAYERS)
-            _check_body(layout, cell, w, l, what)
-            _add_extension_block(layout, cell)
-            _store(layout, gds)
+            pcell(name, gds)
         except DeviceError as pcell_failure:
             raise DeviceError(f"no generator made {what}\n"
                               f"magic: {magic_failure}\n"
                               f"klayout SG13_dev PCell: {pcell_failure}") from pcell_failure
-    warnings.warn(f"{name} comes from the SG13_dev PCell, because {magic_failure}", RuntimeWarning, stacklevel=2)
-    return Device(model, w, l, 1, gds, name, "pcell")
+    warnings.warn(f"{name} comes from the SG13_dev PCell, because {magic_failure}", RuntimeWarning, stacklevel=3)
+    return Device(model, w, l, ng, gds, name, "pcell")
 
 
 def _check_resistor(model, w, l):

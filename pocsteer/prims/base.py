@@ -269,6 +269,7 @@ class Primitive:
         raise NotImplementedError
 
     def schematic(self, sheet):
+        """The devices of the cell; write() has placed the ports."""
         raise NotImplementedError
 
     def layout(self):
@@ -296,6 +297,8 @@ class Primitive:
             layout.write(str(work / f"{self.name}.gds"), options)
 
             sheet = Schematic(self.name)
+            for port in self.ports:
+                sheet.port(port, "inout")
             self.schematic(sheet)
             paths = sheet.write(work)
             spice = netlist(paths["sch"], work / f"{self.name}.spice")

@@ -191,8 +191,6 @@ class Loads(Primitive):
     # -----------------------------------------------------------------------
 
     def schematic(self, sheet):
-        for port in self.ports:
-            sheet.port(port, "inout")
         placed = {"1": 0, "2": 0}
         for owner in self.order():
             placed[owner] += 1

@@ -254,8 +254,6 @@ class CascodeMirror(Primitive):
     # -----------------------------------------------------------------------
 
     def schematic(self, sheet):
-        for port in self.ports:
-            sheet.port(port, "inout")
         counts = {}
         for level, prefix, (w, l) in (("mirror", "M", (self.w, self.l)),
                                       ("cascode", "C", (self.cascode_w, self.cascode_l))):

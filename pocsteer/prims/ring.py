@@ -79,6 +79,4 @@ class Ring(Primitive):
         return top
 
     def schematic(self, sheet):
-        for port in self.ports:
-            sheet.port(port, "inout")
         sheet.mos("M1", self.model, "D", "G", "S", self.net, DEVICE_W, DEVICE_L, 1)

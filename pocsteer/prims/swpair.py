@@ -158,8 +158,6 @@ class SwitchPair(Primitive):
     # -----------------------------------------------------------------------
 
     def schematic(self, sheet):
-        for port in self.ports:
-            sheet.port(port, "inout")
         finger = round(self.w / self.fingers, 4)
         length = self.l
         counts = {"P": 0, "N": 0}

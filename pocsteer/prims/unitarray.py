@@ -321,8 +321,6 @@ class UnitArray(Primitive):
     # -----------------------------------------------------------------------
 
     def schematic(self, sheet):
-        for port in self.ports:
-            sheet.port(port, "inout")
         count = 0
         dummy = 0
         for line in self.sites:
