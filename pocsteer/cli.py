@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import kit
 from .devices import DeviceError
-from .prims.base import ParameterError, allowed, show
+from .prims.base import UNITS, ParameterError, allowed, show
 from .schematic import SchematicError
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
@@ -97,7 +97,7 @@ def describe(item):
     meta = item.metadata
     parts = [meta["about"]]
     if item.default is not None:
-        unit = {"length": " um", "resistance": " ohm"}.get(meta["kind"], "")
+        unit = f" {UNITS[meta['kind']]}" if meta["kind"] in UNITS else ""
         parts.append(f"default {show(item.default)}{unit}")
     parts.append(allowed(meta))
     text = "; ".join(parts)

@@ -149,6 +149,11 @@ class Canvas:
         return db.DBox(outer.left + width + well, outer.bottom + width + well,
                        outer.right - width - well, outer.top - width - well)
 
+    def thick_oxide(self, box):
+        """ThickGateOx over a box, with the drawn margin past it."""
+        margin = kit.MARGINS["TGO.c"]
+        self.box("ThickGateOx", box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
+
     # -----------------------------------------------------------------------
     # Pins
     # -----------------------------------------------------------------------

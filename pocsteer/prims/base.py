@@ -30,12 +30,16 @@ class ParameterError(ValueError):
 # and the command takes a suffix or um, and both convert at the edge.
 
 
+def _bounded(kind, default, least, most, about, option=True):
+    return field(default=default, metadata=dict(kind=kind, least=least, most=most, about=about, option=option))
+
+
 def length(default, least, most, about, option=True):
-    return field(default=default, metadata=dict(kind="length", least=least, most=most, about=about, option=option))
+    return _bounded("length", default, least, most, about, option)
 
 
 def count(default, least, most, about, option=True):
-    return field(default=default, metadata=dict(kind="count", least=least, most=most, about=about, option=option))
+    return _bounded("count", default, least, most, about, option)
 
 
 def choice(default, choices, about, option=True):
@@ -43,19 +47,19 @@ def choice(default, choices, about, option=True):
 
 
 def counts(least, most, about):
-    return field(default=None, metadata=dict(kind="counts", least=least, most=most, about=about, option=True))
+    return _bounded("counts", None, least, most, about)
 
 
 def ratio(default, least, most, about):
-    return field(default=default, metadata=dict(kind="ratio", least=least, most=most, about=about, option=True))
+    return _bounded("ratio", default, least, most, about)
 
 
 def resistance(default, least, most, about):
-    return field(default=default, metadata=dict(kind="resistance", least=least, most=most, about=about, option=True))
+    return _bounded("resistance", default, least, most, about)
 
 
 def current(default, least, most, about):
-    return field(default=default, metadata=dict(kind="current", least=least, most=most, about=about, option=False))
+    return _bounded("current", default, least, most, about, option=False)
 
 
 def cell_name(about):
@@ -68,6 +72,9 @@ def show(value):
     return f"{value:g}" if isinstance(value, float) else repr(value) if isinstance(value, str) else str(value)
 
 
+UNITS = {"length": "um", "current": "mA", "resistance": "ohm"}
+
+
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
@@ -75,12 +82,8 @@ def is_number(value):
 def allowed(meta):
     """The allowed range of a parameter, as the messages and --help give it."""
     kind = meta["kind"]
-    if kind == "length":
-        return f"{show(meta['least'])} to {show(meta['most'])} um"
-    if kind == "current":
-        return f"{show(meta['least'])} to {show(meta['most'])} mA"
-    if kind == "resistance":
-        return f"{show(meta['least'])} to {show(meta['most'])} ohm"
+    if kind in UNITS:
+        return f"{show(meta['least'])} to {show(meta['most'])} {UNITS[kind]}"
     if kind == "count":
         return f"a whole number from {meta['least']} to {meta['most']}"
     if kind == "counts":
@@ -90,9 +93,6 @@ def allowed(meta):
     if kind == "choice":
         return f"one of {', '.join(meta['choices'])}"
     return f"an identifier of at most {NAME_MOST} characters (a letter, then letters, digits or underscores)"
-
-
-UNITS = {"length": "um", "current": "mA", "resistance": "ohm"}
 
 
 def check_field(name, meta, value):

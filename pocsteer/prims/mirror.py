@@ -242,9 +242,7 @@ class CascodeMirror(Primitive):
         if kind == "ntap":
             well = kit.RULES["NW.e1"]
             canvas.box("NWell", ring_box.left - well, ring_box.bottom - well, ring_box.right + well, ring_box.top + well)
-        margin = kit.MARGINS["TGO.c"]
-        canvas.box("ThickGateOx", ring_box.left - margin, ring_box.bottom - margin,
-                   ring_box.right + margin, ring_box.top + margin)
+        canvas.thick_oxide(ring_box)
         self.wires.clear()
         self.wires.extend(canvas.wires)
         return top

@@ -146,9 +146,7 @@ class SwitchPair(Primitive):
         canvas.ring(ring_box, ring_width, "ptap")
         canvas.pin("Metal1", "B", ring_box.left, ring_box.bottom, ring_box.right, ring_box.bottom + ring_width)
         if self.flavour == "hv":
-            margin = kit.MARGINS["TGO.c"]
-            canvas.box("ThickGateOx", ring_box.left - margin, ring_box.bottom - margin,
-                       ring_box.right + margin, ring_box.top + margin)
+            canvas.thick_oxide(ring_box)
         self.wires.clear()
         self.wires.extend(canvas.wires)
         return top

@@ -310,9 +310,7 @@ class UnitArray(Primitive):
             canvas.pin("Metal4", f"D{index}", pin_x, seg_low, pin_x + 2.0, seg_high)
 
         # Thick-oxide cover for the whole array
-        margin = kit.MARGINS["TGO.c"]
-        canvas.box("ThickGateOx", ring_box.left - margin, ring_box.bottom - margin,
-                   ring_box.right + margin, ring_box.top + margin)
+        canvas.thick_oxide(ring_box)
         self.wires.extend(canvas.wires)
         return top
 
