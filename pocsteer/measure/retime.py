@@ -37,6 +37,44 @@ def controls(code):
 
 
 # ---------------------------------------------------------------------------
+# Edges and codes
+# ---------------------------------------------------------------------------
+
+def presented(wave):
+    """Rising CLK edges through half of VDDL, VDDL at each, and the code D4 to D0 present there.
+
+    Every edge but the last must find each bit clear of its threshold by
+    DATA_MARGIN of VDDL. The last edge's code is read without that check.
+    """
+    time = wave.time
+    vddl = wave["v(vddl)"]
+    where = wave.path
+
+    # Rising CLK edges
+    times, sense = crossings(time, wave["v(clk)"], vddl / 2)
+    edges = times[sense > 0]
+    if len(edges) < 2:
+        raise MeasureError(f"{where}: v(clk) has {len(edges)} rising edges, at least two are needed")
+    supply = at(time, vddl, edges)
+    low = np.flatnonzero(supply <= 0)
+    if len(low):
+        raise MeasureError(f"{where}: v(vddl) is {supply[low[0]]:.4g} V at the CLK edge "
+                           f"at {edges[low[0]] * 1e9:.4f} ns")
+
+    # Codes
+    codes = np.zeros(len(edges), dtype=int)
+    for name in DATA:
+        offset = at(time, wave[f"v({name})"], edges) - supply / 2
+        unsure = np.flatnonzero(abs(offset[:-1]) < DATA_MARGIN * supply[:-1])
+        if len(unsure):
+            edge = unsure[0]
+            raise MeasureError(f"{where}: v({name}) is {offset[edge] + supply[edge] / 2:.3f} V at the "
+                               f"CLK edge at {edges[edge] * 1e9:.4f} ns, too near its threshold")
+        codes = 2 * codes + (offset > 0)
+    return edges, supply, codes
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
@@ -52,32 +90,9 @@ def measure(path):
     half = vddl / 2
     where = wave.path
 
-    clk = wave["v(clk)"]
-    data = [wave[f"v({name})"] for name in DATA]
     gn = [wave[f"v(gn{path})"] for path in range(1, PATHS + 1)]
     gp = [wave[f"v(gp{path})"] for path in range(1, PATHS + 1)]
-
-    # Rising CLK edges
-    times, sense = crossings(time, clk, half)
-    edges = times[sense > 0]
-    if len(edges) < 2:
-        raise MeasureError(f"{where}: v(clk) has {len(edges)} rising edges, at least two are needed")
-    supply = at(time, vddl, edges)
-    low = np.flatnonzero(supply <= 0)
-    if len(low):
-        raise MeasureError(f"{where}: v(vddl) is {supply[low[0]]:.4g} V at the CLK edge "
-                           f"at {edges[low[0]] * 1e9:.4f} ns")
-
-    # Codes presented
-    codes = np.zeros(len(edges), dtype=int)
-    for name, values in zip(DATA, data):
-        offset = at(time, values, edges) - supply / 2
-        unsure = np.flatnonzero(abs(offset[:-1]) < DATA_MARGIN * supply[:-1])
-        if len(unsure):
-            edge = unsure[0]
-            raise MeasureError(f"{where}: v({name}) is {offset[edge] + supply[edge] / 2:.3f} V at the "
-                               f"CLK edge at {edges[edge] * 1e9:.4f} ns, too near its threshold")
-        codes = 2 * codes + (offset > 0)
+    edges, supply, codes = presented(wave)
 
     # Gate states at every edge
     gates = {}
