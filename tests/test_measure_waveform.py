@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from pocsteer.measure import MeasureError, read
-from pocsteer.measure.waveform import crossings
+from pocsteer.measure.waveform import crossings, integral, mean
 
 CASES = Path(__file__).parent / "cases"
 
@@ -140,3 +140,22 @@ def test_binary_file_fails(tmp_path):
     path.write_bytes(b"\xff\xfe\x00\x01time")
     with pytest.raises(MeasureError):
         read(path)
+
+
+# ---------------------------------------------------------------------------
+# Integrals
+# ---------------------------------------------------------------------------
+
+def test_integral_interpolates_the_ends():
+    # A ramp from 0 to 2 over 0 to 2, then 2 held with uneven samples. From
+    # 0.5 to 3: (0.5 + 2) / 2 x 1.5 + 2 x 1 = 3.875.
+    time = np.array([0.0, 2.0, 2.1, 2.2, 4.0])
+    values = np.array([0.0, 2.0, 2.0, 2.0, 2.0])
+    assert integral(time, values, 0.5, 3.0) == pytest.approx(3.875, rel=1e-12)
+    assert mean(time, values, 0.5, 3.0) == pytest.approx(3.875 / 2.5, rel=1e-12)
+
+
+def test_integral_within_one_step():
+    time = np.array([0.0, 1.0])
+    values = np.array([0.0, 1.0])
+    assert integral(time, values, 0.25, 0.75) == pytest.approx(0.25, rel=1e-12)

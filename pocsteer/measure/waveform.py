@@ -121,3 +121,16 @@ def crossings(time, values, level):
 def at(time, values, moments):
     """Values linearly interpolated at moments."""
     return np.interp(moments, time, values)
+
+
+def integral(time, values, start, stop):
+    """Integral of the piecewise-linear waveform from start to stop, ends interpolated."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(moments, time, values)
+    return float(np.sum(np.diff(moments) * (samples[1:] + samples[:-1]) / 2))
+
+
+def mean(time, values, start, stop):
+    """Time-weighted mean of the piecewise-linear waveform from start to stop."""
+    return integral(time, values, start, stop) / (stop - start)
