@@ -4,7 +4,7 @@
 
 import sys
 
-from pocsteer.measure import retime, stress
+from pocsteer.measure import retime, static, stress
 from pocsteer.measure.netlist import KINDS
 from pocsteer.measure.waveform import MeasureError
 from pocsteer.usage import Parser, UsageError
@@ -18,6 +18,9 @@ def main(argv=None):
     timing = figures.add_parser("retime", help="code_errors, clk_to_gate_ps, skew_ps, crossing_pct")
     timing.add_argument("data", help="wrdata file of v(clk), v(vddl), v(d4..d0), v(gn1..gn6), v(gp1..gp6)")
 
+    levels = figures.add_parser("static", help="ifs_ma, dnl and inl extremes in LSB")
+    levels.add_argument("data", help="wrdata file of v(clk), v(vddl), v(d4..d0), v(outp), v(outn), itt")
+
     peak = figures.add_parser("stress", help="largest voltage across any device of a kind")
     peak.add_argument("--kind", choices=sorted(KINDS), required=True)
     peak.add_argument("netlist", help="the deck that was simulated")
@@ -27,6 +30,8 @@ def main(argv=None):
         args = parser.parse_args(argv)
         if args.figure == "retime":
             lines = retime.report(retime.measure(args.data))
+        elif args.figure == "static":
+            lines = static.report(static.measure(args.data))
         else:
             lines = stress.report(args.kind, stress.measure(args.netlist, args.data, args.kind))
     except UsageError as error:
