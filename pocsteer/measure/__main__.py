@@ -4,7 +4,7 @@
 
 import sys
 
-from pocsteer.measure import retime, static, stress
+from pocsteer.measure import counter, retime, static, stress
 from pocsteer.measure.netlist import KINDS
 from pocsteer.measure.waveform import MeasureError
 from pocsteer.usage import Parser, UsageError
@@ -21,6 +21,10 @@ def main(argv=None):
     levels = figures.add_parser("static", help="ifs_ma, dnl and inl extremes in LSB")
     levels.add_argument("data", help="wrdata file of v(clk), v(vddl), v(d4..d0), v(outp), v(outn), itt")
 
+    steps = figures.add_parser("counter", help="settle_ps, clk_to_out_ps, clk_to_settle_ps, "
+                               "glitch_pvs, iddl_ma")
+    steps.add_argument("data", help="wrdata file of the static vectors and iddl")
+
     peak = figures.add_parser("stress", help="largest voltage across any device of a kind")
     peak.add_argument("--kind", choices=sorted(KINDS), required=True)
     peak.add_argument("netlist", help="the deck that was simulated")
@@ -32,6 +36,8 @@ def main(argv=None):
             lines = retime.report(retime.measure(args.data))
         elif args.figure == "static":
             lines = static.report(static.measure(args.data))
+        elif args.figure == "counter":
+            lines = counter.report(counter.measure(args.data))
         else:
             lines = stress.report(args.kind, stress.measure(args.netlist, args.data, args.kind))
     except UsageError as error:
