@@ -177,6 +177,59 @@ def test_kind_counts_only_its_own_devices(deck, tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Thick-oxide devices
+# ---------------------------------------------------------------------------
+
+HV_PAIR = ("hv pair\n"
+           "xn dn gn sn bn sg13_hv_nmos w=1u l=0.45u\n"
+           "xp dp gp sp bp sg13_hv_pmos w=1u l=0.45u\n"
+           ".end\n")
+
+
+def hv_pair(tmp_path, peaks):
+    """The pair deck and a file of its nodes, quiet but for peaks {node: (row, volts)}."""
+    deck = tmp_path / "hv_pair.sp"
+    deck.write_text(HV_PAIR)
+    time = np.linspace(0, 4e-9, 5)
+    nodes = {f"{terminal}{side}": np.zeros(len(time)) for side in "np" for terminal in "dgsb"}
+    for node, (row, volts) in peaks.items():
+        nodes[node][row] = volts
+    return deck, write(tmp_path / "data.dat", time, nodes)
+
+
+@pytest.mark.parametrize("high, low", [("n", "p"), ("p", "n")])
+def test_hv_peak_on_either_kind(tmp_path, high, low):
+    # 3.4 V on one device's drain at 3 ns, 3.0 V on the other's gate at 1 ns
+    deck, data = hv_pair(tmp_path, {f"d{high}": (3, 3.4), f"g{low}": (1, 3.0)})
+    result = stress.measure(deck, data, "hv")
+    assert result.volts == pytest.approx(3.4, abs=1e-9)
+    assert result.device == f"x{high}" and result.terminals[0] == "d"
+    assert result.time_ns == pytest.approx(3)
+    assert result.devices == 2
+
+
+@pytest.mark.parametrize("peak, passes", [(3.6, True), (3.61, False)])
+@pytest.mark.parametrize("side", ["n", "p"])
+def test_hv_limit(tmp_path, side, peak, passes):
+    # The source alone at the peak
+    deck, data = hv_pair(tmp_path, {f"s{side}": (2, peak)})
+    result = stress.measure(deck, data, "hv")
+    assert result.volts == pytest.approx(peak, abs=1e-9)
+    assert result.device == f"x{side}"
+    assert (result.volts <= 3.6) == passes
+
+
+def test_hv_kind_missing_fails_with_data(tmp_path):
+    # A deck of thin-oxide devices only, with every node written
+    deck = tmp_path / "lv_only.sp"
+    deck.write_text("lv only\nx1 a b c d sg13_lv_nmos w=1u l=0.13u\n.end\n")
+    time = np.linspace(0, 4e-9, 5)
+    data = write(tmp_path / "data.dat", time, {node: time * 0 + 1.0 for node in "abcd"})
+    with pytest.raises(MeasureError, match="no sg13_hv_nmos or sg13_hv_pmos device"):
+        stress.measure(deck, data, "hv")
+
+
+# ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
 
