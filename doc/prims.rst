@@ -322,7 +322,16 @@ Parameter  Default  Allowed
 value      50 ohm   1 to 5000 ohm, and a segment length of 0.5 to 100 um
 segments   4        1 to 16 for each load
 w          2 um     0.5 to 20 um, the least segment width
+ring       none     none or ptap
+spacing    1 um     0.6 to 10 um, from the drawn shapes to the ring
 =========  =======  ==================================================
+
+rppd has no tap of its own. With ``ring="ptap"`` the cell is closed by a ptap
+ring at ``spacing`` from everything drawn inside it, gains a VSS port on the
+ring, and ties every resistor body to VSS in its schematic. dac5 places its
+loads this way as the cell dac5_loads. Without the ring the bodies are left to
+the cell above, as in rl50, and sit on the symbol's sub! net in a schematic
+simulation, where they float.
 
 4.1 Sizing
 ----------
@@ -405,8 +414,9 @@ Each dummy segment has both ends joined by Metal1 and tied to the A bar of a
 load, the left one to A1 and the right one to A2. A shorted resistor is
 dropped by LVS, so the dummies need no port of their own. The cell has no tap.
 The substrate terminal of the resistors is left to the taps of the block, and
-extraction names it untied_substrate. The enclosure check does not apply,
-since the cell holds no device Activ.
+extraction names it untied_substrate. rl50 has no ring, so the enclosure check
+does not apply to it. A ringed load cell is checked with its resistor bodies
+as the devices (section 5).
 
 The ports are listed below. Every pin is on the left end of its bar.
 
@@ -465,10 +475,13 @@ default width of 0.8 um.
 Extraction does not see a missing ring, so the library has its own enclosure
 check. It reads the GDS with klayout.db and, for each cell named, takes the
 device Activ (Activ under GatPoly) of the cell and of the cells below it. A
-ptap ring is tap Activ in pSD outside NWell, and an ntap ring is tap Activ in
-NWell outside pSD. The check fails a cell when:
+cell with no transistor, such as a ringed load cell, has its resistor bodies
+(the area under the PolyRes marker, since Magic draws an rppd body without
+GatPoly) taken as its devices. A ptap ring is tap Activ in pSD outside NWell,
+and an ntap ring is tap Activ in NWell outside pSD. The check fails a cell
+when:
 
-* the cell is not in the GDS or holds no device Activ,
+* the cell is not in the GDS or holds neither device Activ nor a resistor body,
 * no closed ring of the required kind encloses all device Activ, which covers a
   missing ring, a ring with a gap and a ring of the wrong kind,
 * the ring carries no Cont or its Metal1 is not closed,

@@ -69,8 +69,12 @@ def unit_ratio(text):
 
 BLOCKS = ("prims", "dac5")
 
-READERS = {"length": number, "resistance": ohms, "count": whole, "counts": groups, "ratio": unit_ratio,
-           "choice": str, "name": str}
+def amperes(text):
+    return number(text, "")
+
+
+READERS = {"length": number, "resistance": ohms, "current": amperes, "count": whole, "counts": groups,
+           "ratio": unit_ratio, "choice": str, "name": str}
 
 
 def reader(meta):
@@ -99,13 +103,24 @@ def describe(item):
         text += " (a plain number is in um, or give a suffix: 2u, 130n)"
     if meta["kind"] == "resistance":
         text += " (a plain number is in ohm, or give a suffix: 1.5k)"
+    if meta["kind"] == "current":
+        text += " (a plain number is in A, or give a suffix: 3.2m)"
     if meta["kind"] == "counts":
         text += ", given with commas (8,8,8,4,2,1)"
     return text.replace("%", "%%")
 
 
+def add_options(sub, generator):
+    """One option a parameter, spelled with hyphens."""
+    for item in generator.command_parameters():
+        sub.add_argument(f"--{item.name.replace('_', '-')}", dest=item.name, type=reader(item.metadata),
+                         default=argparse.SUPPRESS, metavar=item.metadata["kind"].upper(), help=describe(item))
+    sub.add_argument("-o", "--output", required=True, metavar="FOLDER",
+                     help="folder for the views, made if missing; other files in it are kept")
+
+
 def build_parser():
-    from . import prims
+    from . import blocks, prims
 
     parser = Parser(prog="pocsteer", description="Layout primitives for current-steering converters on IHP SG13G2.")
     parser.add_argument("--kit", default=kit.NAME, help=f"PDK name; default {kit.NAME}, the only one accepted")
@@ -116,11 +131,18 @@ def build_parser():
     for primitive in prims.PRIMITIVES:
         sub = prim.add_parser(primitive.command, help=primitive.__doc__,
                               description=f"{primitive.__doc__} Writes its GDS, schematic, symbol and netlist.")
-        for item in primitive.parameters():
+        for item in primitive.command_parameters():
             sub.add_argument(f"--{item.name}", type=reader(item.metadata), default=argparse.SUPPRESS,
                              metavar=item.metadata["kind"].upper(), help=describe(item))
         sub.add_argument("-o", "--output", required=True, metavar="FOLDER",
                          help="folder for the views, made if missing; other files in it are kept")
+
+    block = top.add_parser("block", help="write one block's views").add_subparsers(
+        dest="block", required=True, parser_class=Parser)
+    for kind in blocks.BLOCKS:
+        add_options(block.add_parser(kind.command, help=kind.__doc__,
+                                     description=f"{kind.__doc__} Writes its schematic, symbol and netlist, "
+                                                 "with the schematics and symbols of its own cells."), kind)
 
     cells = top.add_parser("cells", help="write every cell of a sign-off, or list the ringed ones")
     cells.add_argument("--block", choices=sorted(BLOCKS), default="prims",
@@ -149,14 +171,17 @@ def join_negative(argv):
 
 
 def make(args):
-    from . import prims
+    from . import blocks, prims
 
-    primitive = prims.by_command()[args.prim]
+    if args.group == "block":
+        generator = blocks.by_command()[args.block]
+    else:
+        generator = prims.by_command()[args.prim]
     options = {}
-    for item in primitive.parameters():
+    for item in generator.command_parameters():
         if item.name in args:
             options[item.name] = getattr(args, item.name)
-    return primitive.from_metres(options)
+    return generator.from_metres(options)
 
 
 def block_cells(block):

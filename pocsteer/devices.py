@@ -83,7 +83,14 @@ class Device:
         self.source = source
 
     def load_into(self, layout):
-        """Copy the device cell into another layout and return the new cell."""
+        """Copy the device cell into another layout and return the new cell.
+
+        A layout that holds the cell already gets that cell back, so the
+        primitives of a block, drawn into one layout, share each device. The
+        cell's name is a key of every parameter of the device.
+        """
+        if layout.has_cell(self.cell_name):
+            return layout.cell(self.cell_name)
         source = db.Layout()
         source.read(str(self.gds))
         source_cell = source.cell(self.cell_name)

@@ -17,6 +17,7 @@ PITCH      = 160
 COLUMNS    = 6
 NAME       = re.compile(r"[A-Za-z_]\w*")
 NET        = re.compile(r"[^\s{}\"\\=]+")
+INSTANCE   = r"^C \{(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=(\w+)\}$"
 
 
 class SchematicError(RuntimeError):
@@ -61,7 +62,7 @@ class Schematic:
     def __init__(self, name):
         if not NAME.fullmatch(name):
             raise SchematicError(f"cell name {name!r} is not a plain identifier")
-        self.name, self.ports, self.devices = name, [], []
+        self.name, self.ports, self.devices, self.instances = name, [], [], []
 
     def port(self, name, direction="inout"):
         if direction not in PIN_SYMBOL:
@@ -102,6 +103,23 @@ class Schematic:
                   "spiceprefix": "X", "b": segments - 1, "m": 1}
         self._add(name, model, {"P": a, "M": b}, params)
 
+    def instance(self, name, cell, nets):
+        """An instance of another cell of this writer, its ports joined to nets by name."""
+        if not isinstance(cell, Schematic):
+            raise SchematicError(f"{self.name}: {name}: {cell!r} is no cell of the schematic writer")
+        if cell.name == self.name:
+            raise SchematicError(f"{self.name}: {name}: a cell cannot hold itself")
+        ports = [port for port, _ in cell.ports]
+        missing = [port for port in ports if port not in nets]
+        unknown = sorted(set(nets) - set(ports))
+        if missing or unknown:
+            raise SchematicError(f"{self.name}: {name}: {cell.name} ports {', '.join(missing)} not joined"
+                                 if missing else f"{self.name}: {name}: {cell.name} has no port {', '.join(unknown)}")
+        if not re.fullmatch(r"[xX]\w*", name):
+            raise SchematicError(f"{self.name}: instance name {name!r} must start with x")
+        self._add(name, cell.name, dict(nets), None)
+        self.instances.append(cell)
+
     def _check_net(self, what, net):
         if not isinstance(net, str) or not NET.fullmatch(net):
             raise SchematicError(f"{self.name}: {what} {net!r} is not a plain net name")
@@ -109,21 +127,24 @@ class Schematic:
     def _add(self, name, model, nets, params):
         if not NAME.fullmatch(name):
             raise SchematicError(f"{self.name}: device name {name!r} is not a plain identifier")
-        if name in (device[0] for device in self.devices):
+        if name.lower() in (device[0].lower() for device in self.devices):
             raise SchematicError(f"{self.name}: device {name} is given twice")
         for pin, net in nets.items():
             self._check_net(f"{name} pin {pin}", net)
         self.devices.append((name, model, nets, params))
 
     def write(self, folder):
-        if not self.ports:
-            raise SchematicError(f"{self.name}: a cell needs at least one port")
+        """Write the schematic and symbol of this cell and of every cell below it."""
+        cells = self.cells()
+        for cell in cells:
+            if not cell.ports:
+                raise SchematicError(f"{cell.name}: a cell needs at least one port")
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        paths = {"sch": folder / f"{self.name}.sch", "sym": folder / f"{self.name}.sym"}
-        paths["sch"].write_text(self._schematic_text())
-        paths["sym"].write_text(self._symbol_text())
-        return paths
+        for cell in cells:
+            (folder / f"{cell.name}.sch").write_text(cell._schematic_text())
+            (folder / f"{cell.name}.sym").write_text(cell._symbol_text())
+        return {"sch": folder / f"{self.name}.sch", "sym": folder / f"{self.name}.sym"}
 
     def _schematic_text(self):
         lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -136,25 +157,54 @@ class Schematic:
                          f"{{name=p{labels} lab={port}}}")
 
         # Devices on a grid, a net label on each pin
+        # Own cells by their symbol in the same folder, with no m
         for index, (name, model, nets, params) in enumerate(self.devices):
             x, y = PITCH * (index % COLUMNS), PITCH * (index // COLUMNS)
-            body = "\n".join(f"{key}={value}" for key, value in params.items())
-            lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n{body}\n}}")
-            for pin, pin_x, pin_y in kit_symbol(model)["pins"]:
+            if params is None:
+                x, y = 2 * x, 2 * y
+                lines.append(f"C {{{model}.sym}} {x} {y} 0 0 {{name={name}}}")
+                pins = self._cell(model).pins()
+            else:
+                body = "\n".join(f"{key}={value}" for key, value in params.items())
+                lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n{body}\n}}")
+                pins = kit_symbol(model)["pins"]
+            for pin, pin_x, pin_y in pins:
                 labels += 1
                 flip = 1 if pin_x >= 0 else 0
                 lines.append(f"C {{lab_pin.sym}} {x + pin_x:g} {y + pin_y:g} 0 {flip} "
                              f"{{name=p{labels} sig_type=std_logic lab={nets[pin]}}}")
         return "\n".join(lines) + "\n"
 
+    def _cell(self, name):
+        return next(cell for cell in self.instances if cell.name == name)
+
+    def cells(self):
+        """This cell and every cell below it, each once, this one first."""
+        found = {self.name: self}
+        for cell in self.instances:
+            for inner in cell.cells():
+                if found.setdefault(inner.name, inner) is not inner:
+                    raise SchematicError(f"{self.name}: two different cells are named {inner.name}")
+        return list(found.values())
+
+    def pins(self):
+        """Symbol pins as (port, x, y), in port order."""
+        return [(port, 80 * side, y) for port, _, side, y in self._pin_places()]
+
+    def _pin_places(self):
+        rows, places = {-1: 0, 1: 0}, []
+        for port, direction in self.ports:
+            side = -1 if direction == "in" else 1
+            rows[side] += 1
+            places.append((port, direction, side, 20 * rows[side]))
+        return places
+
     def _symbol_text(self):
         rows, pins = {-1: 0, 1: 0}, []
 
         # Pins in port order, which xschem takes for the .subckt line
-        for port, direction in self.ports:
-            side = -1 if direction == "in" else 1
+        for port, direction, side, y in self._pin_places():
             rows[side] += 1
-            y = 20 * rows[side]
             pins += [f"L 7 {60 * side} {y} {80 * side} {y} {{}}",
                      f"B 5 {80 * side - 2.5} {y - 2.5} {80 * side + 2.5} {y + 2.5} "
                      f"{{name={port} dir={direction}}}",
@@ -216,7 +266,20 @@ def netlist(sch_path, out_path, env=None):
     kept, block = trim_netlist(out.read_text(), sch.stem, out)
     out.write_text("\n".join(kept) + "\n")
     check_netlist(sch, block)
+    check_cells(sch, "\n".join(kept), out)
     return out
+
+
+def check_cells(sch, text, where):
+    """Check every own cell below sch against its schematic in the same folder."""
+    waiting, checked = [sch], {sch.stem}
+    while waiting:
+        for name, _ in re.findall(INSTANCE, waiting.pop().read_text(), re.M):
+            if name not in checked:
+                checked.add(name)
+                inner = sch.with_name(f"{name}.sch")
+                check_netlist(inner, trim_netlist(text, name, where)[1])
+                waiting.append(inner)
 
 
 def trim_netlist(text, name, where):
@@ -256,6 +319,15 @@ def check_netlist(sch, block):
         raise SchematicError(f"netlist: .subckt ports {header[2:]} differ from the pins {order}")
 
     devices = {line.split()[0]: line.split() for line in block[1:] if line.strip() and line[:1] not in "*."}
+
+    # Own cells: the instance names its cell last, with one node a port
+    for cell, name in re.findall(INSTANCE, text, re.M):
+        inner = sch.with_name(f"{cell}.sym")
+        pins = re.findall(r"^B 5 .*?\{name=(\S+)", inner.read_text(), re.M) if inner.is_file() else []
+        tokens = devices.get(name)
+        if not pins or tokens is None or tokens[-1] != cell or len(tokens) != len(pins) + 2:
+            raise SchematicError(f"netlist: instance {name} of {cell} ({len(pins)} ports) "
+                                 f"is missing or differs in the netlist: {' '.join(tokens or [])}")
     instances = re.findall(r"^C \{sg13g2_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{(.*?)\}", text, re.M | re.S)
     for model, body in instances:
         params = dict(re.findall(r"(\w+)=(\S+)", body))

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_signoff_cells_follow_the_registry():
     configuration = tomllib.loads((ROOT / "signoff" / "dac5.toml").read_text())
-    assert configuration["library"]["cells"] == ["dac5"] + list(dac5_cells.dac5())
+    assert configuration["library"]["cells"] == list(dac5_cells.dac5())
 
 
 def test_unknown_block_is_refused(tmp_path, capsys):

@@ -175,6 +175,55 @@ def test_cell_without_devices_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Resistor bodies
+# ---------------------------------------------------------------------------
+# A cell with no transistor rings the bodies under its rppd marker, with the
+# poly heads outside the marker as Magic draws them.
+
+def resistor_cell(tmp_path, ring=True, space=1.0, marker=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    _put(layout, cell, "GatPoly", _box(layout, 0, 0, 2, 0.5) + _box(layout, 0, 4.5, 2, 5))
+    if marker:
+        _put(layout, cell, "RPPD", _box(layout, 0, 0.5, 2, 4.5))
+    if ring:
+        inner = (-space, -space, 2 + space, 5 + space)
+        _put(layout, cell, "Activ", _frame(layout, inner, WIDTH))
+        _put(layout, cell, "Metal1", _frame(layout, inner, WIDTH))
+        _put(layout, cell, "pSD", _frame(layout, inner, WIDTH, 0.03))
+        _put(layout, cell, "Cont", _box(layout, 0.5, inner[1] - 0.33, 0.66, inner[1] - 0.17))
+    path = tmp_path / "resistor.gds"
+    layout.write(str(path))
+    [result] = enclosure.check(path, ["top"], "ptap", SPACING)
+    return result
+
+
+def test_ringed_resistor_passes(tmp_path):
+    result = resistor_cell(tmp_path)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(1.0)
+
+
+def test_resistor_without_ring_fails(tmp_path):
+    assert resistor_cell(tmp_path, ring=False).problems == ["no closed ptap ring around the resistor body"]
+
+
+def test_resistor_spacing_at_design_passes(tmp_path):
+    assert resistor_cell(tmp_path, space=SPACING).ok
+
+
+def test_resistor_spacing_just_below_design_fails(tmp_path):
+    result = resistor_cell(tmp_path, space=0.295)
+    assert result.problems == [f"resistor body is 0.295 um from the ptap ring, below {SPACING:.3f} um"]
+
+
+def test_poly_without_rppd_marker_is_no_device(tmp_path):
+    result = resistor_cell(tmp_path, marker=False)
+    assert result.problems == ["no device Activ or resistor body to ring"]
+
+
+# ---------------------------------------------------------------------------
 # Spacing
 # ---------------------------------------------------------------------------
 

@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from pocsteer import cli, devices, kit, prims
+from pocsteer.checks import enclosure
 from pocsteer.prims import ParameterError
 from pocsteer.prims.loads import Loads
 
@@ -262,3 +263,55 @@ def test_pcell_fallback_draws_the_same_body(tmp_path, monkeypatch):
     assert (round(body.width(), 3), round(body.height(), 3)) == (2.0, 1.28)
     assert not region(layout, cell, "EXTBlock").is_empty()
     assert [cuts for _, cuts in device.heads()] == [6, 6]
+
+
+# ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+# rppd has no tap, so a block's loads are ringed and their bodies tied to the
+# ring's VSS. The enclosure check takes the resistor bodies as the devices.
+
+@pytest.fixture(scope="module")
+def ringed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views") / "dac5_loads"
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
+        Loads(ring="ptap", name="dac5_loads").write(folder)
+    return folder
+
+
+def test_ringed_loads_tie_their_bodies_to_vss(ringed):
+    lines = (ringed / "dac5_loads.spice").read_text().splitlines()
+    header = next(line.split() for line in lines if line.startswith(".subckt"))
+    assert header == [".subckt", "dac5_loads", "A1", "B1", "A2", "B2", "VSS"]
+    resistors = [line.split() for line in lines if line.startswith("X")]
+    assert len(resistors) == 10 and all(device[3] == "VSS" for device in resistors)
+
+
+def test_ringed_loads_pass_the_enclosure_check(ringed):
+    loads = Loads(ring="ptap", name="dac5_loads")
+    [result] = enclosure.check(ringed / "dac5_loads.gds", ["dac5_loads"], loads.ring_kind, loads.spacing)
+    assert result.ok, result.problems
+    assert result.min_space_um >= loads.spacing
+
+
+def test_ringed_loads_too_close_fail(ringed):
+    # The bodies sit further in than the drawn spacing, so the check is held
+    # to a spacing just past the one it measures
+    [measured] = enclosure.check(ringed / "dac5_loads.gds", ["dac5_loads"], "ptap", 1.0)
+    [result] = enclosure.check(ringed / "dac5_loads.gds", ["dac5_loads"], "ptap",
+                               measured.min_space_um + 0.005)
+    assert result.problems == [f"resistor body is {measured.min_space_um:.3f} um from the ptap ring, "
+                               f"below {measured.min_space_um + 0.005:.3f} um"]
+
+
+def test_loads_without_ring_fail_the_enclosure_check(rl50):
+    [result] = enclosure.check(rl50 / "rl50.gds", ["rl50"], "ptap", 1.0)
+    assert result.problems == ["no closed ptap ring around the resistor body"]
+
+
+def test_ring_ports_and_kind():
+    assert Loads().ring_kind is None and Loads().ports == ["A1", "B1", "A2", "B2"]
+    assert Loads(ring="ptap").ring_kind == "ptap"
+    with pytest.raises(ParameterError, match="ring: 'nwell' is not one of none, ptap"):
+        Loads(ring="nwell")

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from pocsteer.schematic import Schematic, SchematicError, check_netlist, netlist, trim_netlist
+from pocsteer.schematic import Schematic, SchematicError, check_cells, check_netlist, netlist, trim_netlist
 
 
 def subckt(path):
@@ -210,3 +210,86 @@ def test_check_finds_changed_ports(tmp_path):
     for header in [".subckt diffpair INN INP OUTP OUTN TAIL VSS", ".subckt diffpair INP INN OUTP OUTN TAIL"]:
         with pytest.raises(SchematicError, match="ports"):
             check_netlist(sch, [header] + block[1:])
+
+
+# ---------------------------------------------------------------------------
+# Instances of own cells
+# ---------------------------------------------------------------------------
+
+
+def stage():
+    """Two diff pairs in series, each an instance of the same cell."""
+    pair = diffpair()
+    cell = Schematic("stage")
+    for name, direction in [("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VSS", "inout")]:
+        cell.port(name, direction)
+    cell.instance("x1", pair, {"INP": "INP", "INN": "INN", "OUTP": "MP", "OUTN": "MN", "TAIL": "T1", "VSS": "VSS"})
+    cell.instance("x2", pair, {"INP": "MP", "INN": "MN", "OUTP": "OUTP", "OUTN": "OUTN", "TAIL": "T2",
+                               "VSS": "VSS"})
+    cell.mos("MT1", "sg13_lv_nmos", "T1", "INP", "VSS", "VSS", 1.0, 0.13)
+    cell.mos("MT2", "sg13_lv_nmos", "T2", "INP", "VSS", "VSS", 1.0, 0.13)
+    return cell
+
+
+def test_instances_netlist_with_their_cell(tmp_path, home):
+    folder = tmp_path / "cell"
+    paths = stage().write(folder)
+    assert sorted(path.name for path in folder.iterdir()) == ["diffpair.sch", "diffpair.sym",
+                                                              "stage.sch", "stage.sym"]
+    out = netlist(paths["sch"], folder / "stage.spice")
+    lines = [line.split() for line in out.read_text().splitlines() if line and not line.startswith("*")]
+    assert [words[1] for words in lines if words[0] == ".subckt"] == ["stage", "diffpair"]
+    instances = {words[0]: words for words in lines if words[0] in ("x1", "x2")}
+    assert instances["x1"] == ["x1", "INP", "INN", "MP", "MN", "T1", "VSS", "diffpair"]
+    assert instances["x2"] == ["x2", "MP", "MN", "OUTP", "OUTN", "T2", "VSS", "diffpair"]
+
+
+def test_instance_refusals():
+    pair = diffpair()
+    cell = Schematic("stage")
+    nets = {port: port for port, _ in pair.ports}
+    with pytest.raises(SchematicError, match="ports VSS not joined"):
+        cell.instance("x1", pair, {key: value for key, value in nets.items() if key != "VSS"})
+    with pytest.raises(SchematicError, match="has no port BULK"):
+        cell.instance("x1", pair, {**nets, "BULK": "VSS"})
+    with pytest.raises(SchematicError, match="must start with x"):
+        cell.instance("m1", pair, nets)
+    with pytest.raises(SchematicError, match="no cell of the schematic writer"):
+        cell.instance("x1", "diffpair", nets)
+    with pytest.raises(SchematicError, match="cannot hold itself"):
+        pair.instance("x1", pair, nets)
+    cell.instance("x1", pair, nets)
+    with pytest.raises(SchematicError, match="device X1 is given twice"):
+        cell.instance("X1", pair, nets)
+
+
+def test_two_cells_of_one_name_are_refused(tmp_path):
+    cell = Schematic("stage")
+    cell.port("VSS")
+    first, second = diffpair(), diffpair()
+    second.mos("M3", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", 1.0, 0.13)
+    cell.instance("x1", first, {port: "VSS" for port, _ in first.ports})
+    cell.instance("x2", second, {port: "VSS" for port, _ in second.ports})
+    with pytest.raises(SchematicError, match="two different cells are named diffpair"):
+        cell.write(tmp_path)
+
+
+def test_check_finds_changed_instances(tmp_path, home):
+    paths = stage().write(tmp_path)
+    out = netlist(paths["sch"], tmp_path / "stage.spice")
+    _, block = trim_netlist(out.read_text(), "stage", "text")
+    check_netlist(paths["sch"], block)
+    for old, new in [(" T2 VSS diffpair", " VSS diffpair"), ("T2 VSS diffpair", "T2 VSS other"), ("x2 ", "x9 ")]:
+        changed = [line.replace(old, new) for line in block]
+        with pytest.raises(SchematicError, match="instance x2 of diffpair"):
+            check_netlist(paths["sch"], changed)
+
+
+def test_inner_cells_are_checked_against_their_schematic(tmp_path, home):
+    paths = stage().write(tmp_path)
+    text = netlist(paths["sch"], tmp_path / "stage.spice").read_text()
+    check_cells(paths["sch"], text, "text")
+    with pytest.raises(SchematicError, match=r"M2 \(sg13_lv_nmos w=1.5u .* differs"):
+        check_cells(paths["sch"], text.replace("w=1.5u", "w=1.7u"), "text")
+    with pytest.raises(SchematicError, match="no single .subckt diffpair"):
+        check_cells(paths["sch"], text.replace(".subckt diffpair", ".subckt other"), "text")

@@ -9,21 +9,25 @@ UNIT_MA = 3.2 / 31
 SEGMENTS = {"dac5_sw8": 8, "dac5_sw4": 4, "dac5_sw2": 2, "dac5_sw1": 1}
 
 
-def switch_pairs():
+def switch_pair(units, unit_ma=UNIT_MA):
     from ..prims.swpair import SwitchPair
 
-    return {name: SwitchPair(name=name, w=5.0 * units, l=0.13, fingers=units,
-                             current_ma=round(UNIT_MA * units, 4))
-            for name, units in SEGMENTS.items()}
+    return SwitchPair(name=f"dac5_sw{units}", w=5.0 * units, l=0.13, fingers=units,
+                      current_ma=round(unit_ma * units, 4))
 
 
-def bias():
+def switch_pairs():
+    return {name: switch_pair(units) for name, units in SEGMENTS.items()}
+
+
+def bias(reference_um=None):
     from . import dac5_bias
     from .rows import RowCell
 
     # The bias sits right of the array, so its outputs leave on the left.
     # Its inner nodes are labelled for the testbenches' probes.
-    return RowCell(name="dac5_bias", ports=dac5_bias.PORTS, rows=dac5_bias.rows(), ring="ptap",
+    rows = dac5_bias.rows(reference_um or dac5_bias.REFERENCE_UM)
+    return RowCell(name="dac5_bias", ports=dac5_bias.PORTS, rows=rows, ring="ptap",
                    pins={"VBN": "left", "VCAS": "left", "KA1": "top", "KA2": "top",
                          "IBIAS": "top", "VDDH": "top", "VDDL": "top"},
                    directions={"IBIAS": "in", "VDDL": "in", "VBN": "out", "VCAS": "out",
@@ -45,6 +49,39 @@ def logic():
                    directions={**{port: "in" for port in inputs}, **{port: "out" for port in outputs}})
 
 
+def cascode(current_ma=3.52):
+    from .rows import Mos, Row, RowCell
+
+    # One output cascode, 80 um / 0.45 um in 5 um fingers, between dummies.
+    # Its source faces the switch row below and its drain the loads above.
+    dummy = ("VSS", "VSS", "VSS", "VSS", 5.0, 0.45)
+    row = Row((Mos("MDL", "sg13_hv_nmos", *dummy),
+               Mos("MCAS", "sg13_hv_nmos", "D", "G", "S", "VSS", 80.0, 0.45, 16),
+               Mos("MDR", "sg13_hv_nmos", *dummy)))
+
+    # Source decoupling, about 0.4 pF
+    # At the 31 to 0 wrap every switch of the idle leg turns on at once, and
+    # their gate-drain charge lifts that leg's drain bus from its idle level
+    # by 0.5 V, past the 1.65 V limit of the switches. The capacitor holds the
+    # lift to 0.1 V and also takes up the carry's glitch current.
+    caps = Row((Mos("MCS", "sg13_hv_nmos", "VSS", "S", "VSS", "VSS", 100.0, 1.0, 10),))
+
+    # Output sink, five of the unit's fingers at VBN, about 64 uA
+    # The same lift cuts off an idle cascode, whose keep-alive then no longer
+    # holds the output below VTT, and the charge coupled through the cascode
+    # lifts the output 2 mV above VTT. This sink, which no switching
+    # interrupts, holds an idle output 3.5 mV below VTT.
+    sink = Row((Mos("MSK", "sg13_hv_nmos", "D", "VBN", "VSS", "VSS", 30.0, 2.0, 5),))
+    return RowCell(name="dac5_cascode", ports=("D", "G", "S", "VBN", "VSS"), rows=(caps, row, sink), ring="ptap",
+                   pins={"D": "top", "G": "left", "VBN": "left", "S": "bottom"},
+                   directions={"G": "in", "VBN": "in"}, currents={"D": current_ma, "S": current_ma})
+
+
 def dac5():
     """Every cell that the dac5 sign-off builds, by name."""
-    return {"dac5_bias": bias(), "dac5_logic": logic(), **switch_pairs()}
+    from .. import blocks
+
+    block = blocks.Dac5()
+    return {"dac5": block, **{name: block.parts[name] for name in ("dac5_bias", "dac5_logic", "dac5_cascode",
+                                                                 "dac5_loads")},
+            **switch_pairs()}

@@ -14,6 +14,11 @@ RPPD = "rppd"
 # Inner nets that the testbenches probe
 LABELS = ("REFCS", "REPCS", "REPSRC", "SENSE", "AMPO", "SGATE")
 
+# Reference, um
+FINGER       = 6.0
+TRIM_LEAST   = 1.0
+REFERENCE_UM = 46.5
+
 
 def _nmos(name, d, g, w, l, ng=1, s="VSS"):
     return Mos(name, HV_N, d, g, s, "VSS", w, l, ng)
@@ -36,17 +41,25 @@ def _chain(prefix, a, b, count, w, l):
     return [Res(f"{prefix}{index + 1}", RPPD, nets[index], nets[index + 1], w, l) for index in range(count)]
 
 
-def rows():
+def reference(width):
+    """Full 6 um fingers of the reference and its last finger, 1 um to 7 um wide."""
+    fingers = int((width - TRIM_LEAST) // FINGER)
+    return fingers, round(width - fingers * FINGER, 2)
+
+
+def rows(reference_um=REFERENCE_UM):
     # Mirror row at VBN, 2 um
-    # The reference is 31/32 of a unit, so an array unit carries 103.23 uA
-    # from 100 uA. Seven of its eight fingers are the unit's 6 um finger.
+    # The reference is 31/32 of a unit at 3.2 mA, so an array unit carries
+    # 103.23 uA from 100 uA. All of its fingers but the last are the unit's
+    # 6 um finger.
+    fingers, trim = reference(reference_um)
     mirrors = Row((
         _nmos("MDN1", "VSS", "VSS", 6.0, 2.0),
         _nmos("MKA1", "KA1", "VBN", 2.33, 2.0),
         _nmos("MPB", "PBIAS", "VBN", 12.0, 2.0, 2),
-        _nmos("MREF1", "REFCS", "VBN", 42.0, 2.0, 7),
+        _nmos("MREF1", "REFCS", "VBN", fingers * FINGER, 2.0, fingers),
         _nmos("MREP", "REPCS", "VBN", 48.0, 2.0, 8),
-        _nmos("MREF2", "REFCS", "VBN", 4.5, 2.0),
+        _nmos("MREF2", "REFCS", "VBN", trim, 2.0),
         _nmos("MDROP", "SENSE", "VBN", 6.0, 2.0),
         _nmos("MKA2", "KA2", "VBN", 2.33, 2.0),
         _nmos("MDN2", "VSS", "VSS", 6.0, 2.0),

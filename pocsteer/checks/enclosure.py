@@ -44,7 +44,7 @@ def _holes(polygon):
 
 
 def _loops(region, device):
-    """Polygons of region whose holes hold device Activ, and those holes."""
+    """Polygons of region whose holes hold devices, and those holes."""
     loops, holes = db.Region(), db.Region()
     for polygon in region.each_merged():
         if polygon.holes() == 0:
@@ -80,9 +80,15 @@ def _check_cell(layout, name, kind, spacing):
     gate = _region(layout, cell, "GatPoly")
     psd = _region(layout, cell, "pSD")
     nwell = _region(layout, cell, "NWell")
-    device = activ.interacting(gate)
+    device, what = activ.interacting(gate), "device Activ"
+
+    # A cell with no transistor rings its resistor bodies. Magic draws an
+    # rppd body without GatPoly, so the body is taken as the area under the
+    # kit's PolyRes marker.
     if device.is_empty():
-        result.problems.append("no device Activ to ring")
+        device, what = _region(layout, cell, "RPPD"), "resistor body"
+    if device.is_empty():
+        result.problems.append("no device Activ or resistor body to ring")
         return result
 
     # Taps of the required kind
@@ -90,7 +96,7 @@ def _check_cell(layout, name, kind, spacing):
     taps = (taps & psd) - nwell if kind == "ptap" else (taps & nwell) - psd
     ring, holes = _loops(taps, device)
     if ring.is_empty() or not (device - holes).is_empty():
-        result.problems.append(f"no closed {kind} ring around the device Activ")
+        result.problems.append(f"no closed {kind} ring around the {what}")
         return result
 
     # Contacts and Metal1 on the ring
@@ -105,12 +111,12 @@ def _check_cell(layout, name, kind, spacing):
     limit = round(spacing / layout.dbu)
     space = _min_space(device, ring, limit)
     if space is None:
-        result.problems.append("no space found between device Activ and ring")
+        result.problems.append(f"no space found between {what} and ring")
     else:
         result.min_space_um = space * layout.dbu
         if space < limit:
             result.problems.append(
-                f"device Activ is {result.min_space_um:.3f} um from the "
+                f"{what} is {result.min_space_um:.3f} um from the "
                 f"{kind} ring, below {spacing:.3f} um")
 
     result.ok = not result.problems
@@ -157,7 +163,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--kind", choices=KINDS, default="ptap")
     parser.add_argument("--spacing", type=float, required=True, metavar="UM",
-                        help="the design's ring spacing; device Activ closer to the ring fails")
+                        help="the design's ring spacing; device Activ, or a resistor body in a cell with no "
+                             "transistor, closer to the ring fails")
     try:
         args = parser.parse_args(argv)
         results = check(args.gds, args.cells, args.kind, args.spacing)

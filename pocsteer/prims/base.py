@@ -92,6 +92,8 @@ def allowed(meta):
         return f"two whole unit counts from {meta['least']} to {meta['most']}, output to input (as 32:31)"
     if kind == "choice":
         return f"one of {', '.join(meta['choices'])}"
+    if kind == "array":
+        return "a unit array made by prims.unit_array, or None for the default"
     return f"an identifier of at most {NAME_MOST} characters (a letter, then letters, digits or underscores)"
 
 
@@ -130,6 +132,11 @@ def check_field(name, meta, value):
             raise ParameterError(f"{name}: {value!r} is not a ratio of whole unit counts, it must be {allowed(meta)}")
         if not all(meta["least"] <= part <= meta["most"] for part in value):
             raise ParameterError(f"{name}: {show(value)} is out of range, it must be {allowed(meta)}")
+    elif kind == "array":
+        from .unitarray import UnitArray
+
+        if value is not None and not isinstance(value, UnitArray):
+            raise ParameterError(f"{name}: {value!r} is not {allowed(meta)}")
     elif kind == "name":
         if value is None:
             return
@@ -204,6 +211,11 @@ class Primitive:
         return [item for item in fields(cls) if item.metadata.get("option")]
 
     @classmethod
+    def command_parameters(cls):
+        """The fields that the command sets; some are given only in Python."""
+        return [item for item in cls.parameters() if item.metadata["option"] is True]
+
+    @classmethod
     def call_signature(cls):
         items = []
         for item in cls.parameters():
@@ -241,6 +253,16 @@ class Primitive:
                                          f"{allowed(item.metadata)} (Python lengths are in metres, "
                                          f"so {show(float(item.metadata['most']))} um is "
                                          f"{show(item.metadata['most'] * 1e-6)})")
+            elif item.metadata["kind"] == "current":
+                if not is_number(value) or not math.isfinite(value):
+                    raise ParameterError(f"{item.name}: {value!r} is not a finite current in amperes, "
+                                         f"it must be {allowed(item.metadata)}")
+                given[item.name] = round(value * 1e3, 9)
+                if python and value >= 0.1 and given[item.name] > item.metadata["most"]:
+                    raise ParameterError(f"{item.name}: {show(float(value))} A is above the range, it must be "
+                                         f"{allowed(item.metadata)} (Python currents are in amperes, "
+                                         f"so {show(float(item.metadata['most']))} mA is "
+                                         f"{show(item.metadata['most'] * 1e-3)})")
             elif item.metadata["kind"] == "counts" and isinstance(value, list):
                 given[item.name] = tuple(value)
             elif item.metadata["kind"] == "ratio":
@@ -256,7 +278,9 @@ class Primitive:
 
         make.__name__ = make.__qualname__ = cls.function_name
         make.__signature__ = cls.call_signature()
-        lines = [f"{(cls.__doc__ or '').strip()} Lengths are in metres.", ""]
+        units = ("Lengths are in metres and currents in amperes."
+                 if any(item.metadata["kind"] == "current" for item in cls.parameters()) else "Lengths are in metres.")
+        lines = [f"{(cls.__doc__ or '').strip()} {units}", ""]
         for item in cls.parameters():
             lines.append(f"{item.name}: {item.metadata['about']}, {allowed(item.metadata)}")
         make.__doc__ = "\n".join(lines)
@@ -279,28 +303,39 @@ class Primitive:
         top = self.draw(layout)
         return layout, top
 
+    def sheet(self):
+        """The cell's schematic, ports first, with every cell below it."""
+        from ..schematic import Schematic
+
+        sheet = Schematic(self.name)
+        for port in self.ports:
+            sheet.port(port, self.directions.get(port, "inout"))
+        self.schematic(sheet)
+        return sheet
+
     def write(self, folder):
         """Write every view into folder through a temporary folder beside it.
 
-        Other files in the folder are kept. A run that fails or is stopped
-        removes its temporary folder and any parent folder that it made.
+        A cell that holds other own cells writes their schematics and symbols
+        beside its own, so that xschem finds them. A cell with no layout yet
+        writes no GDS. Other files in the folder are kept. A run that fails
+        or is stopped removes its temporary folder and any parent folder that
+        it made.
         """
-        from ..schematic import Schematic, netlist
+        from ..schematic import netlist
 
-        folder = output_folder(folder, self.name)
+        sheet = self.sheet()
+        folder = output_folder(folder, [cell.name for cell in sheet.cells()])
         layout, top = self.layout()
         made = make_parents(folder.parent)
         work = None
         try:
             work = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
-            options = db.SaveLayoutOptions()
-            options.add_cell(top.cell_index())
-            layout.write(str(work / f"{self.name}.gds"), options)
+            if layout is not None:
+                options = db.SaveLayoutOptions()
+                options.add_cell(top.cell_index())
+                layout.write(str(work / f"{self.name}.gds"), options)
 
-            sheet = Schematic(self.name)
-            for port in self.ports:
-                sheet.port(port, self.directions.get(port, "inout"))
-            self.schematic(sheet)
             paths = sheet.write(work)
             spice = netlist(paths["sch"], work / f"{self.name}.spice")
 
@@ -310,7 +345,7 @@ class Primitive:
             spice.write_text(spice.read_text().replace(str(work), str(folder)))
 
             if folder.exists():
-                output_folder(folder, self.name)
+                output_folder(folder, [cell.name for cell in sheet.cells()])
                 for item in work.iterdir():
                     os.replace(item, folder / item.name)
                 work.rmdir()
@@ -331,8 +366,8 @@ class Primitive:
 # ---------------------------------------------------------------------------
 
 
-def output_folder(folder, name):
-    """The output folder as an absolute path, refused if views cannot go there."""
+def output_folder(folder, names):
+    """The output folder as an absolute path, refused if the views of names cannot go there."""
     if folder is None or (isinstance(folder, str) and not folder.strip()):
         raise ParameterError("output: an empty path names no folder, it must name a folder to write the views into")
     folder = Path(os.path.abspath(folder))
@@ -341,10 +376,10 @@ def output_folder(folder, name):
     if folder == folder.parent:
         raise ParameterError(f"output: {folder} is the root folder, it must be a folder below it")
     if folder.is_dir():
-        for view in VIEWS:
-            target = folder / f"{name}.{view}"
+        for target in (folder / f"{name}.{view}" for name in names for view in VIEWS):
             if target.is_symlink() or (target.exists() and not target.is_file()):
-                raise ParameterError(f"output: {target} is not a plain file, so the {view} view cannot replace it; "
+                raise ParameterError(f"output: {target} is not a plain file, so the {target.suffix[1:]} view "
+                                     "cannot replace it; "
                                      "it must be a folder whose view names are free or plain files")
     parent = folder.parent
     while not parent.exists():

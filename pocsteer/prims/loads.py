@@ -10,7 +10,8 @@ import klayout.db as db
 from .. import devices, kit
 from ..devices import BODY_STEP, DeviceError
 from ..draw import Canvas, width_for
-from .base import Primitive, ParameterError, cell_name, count, current, length, resistance, show
+from .base import Primitive, ParameterError, cell_name, choice, count, current, length, resistance, show
+from .ring import Ring
 
 MODEL = "rppd"
 
@@ -49,6 +50,8 @@ class Loads(Primitive):
     w: float = length(2.0, kit.RULES["Rppd.a"], 20.0, "least segment width, widened where the current needs it")
     name: str = cell_name("cell name, rl and the value by default (rl50)")
     current_ma: float = current(3.52, 0.001, 20.0, "full-scale current of each load")
+    ring: str = choice("none", ("none", "ptap"), "guard ring, which ties the resistor bodies to VSS")
+    spacing: float = length(1.0, 0.6, 10.0, "space from the cell's drawn shapes to the guard ring")
     wires: list = field(default_factory=list, init=False, compare=False, repr=False)
 
     def __post_init__(self):
@@ -66,11 +69,13 @@ class Loads(Primitive):
         if self.name is None:
             object.__setattr__(self, "name", "rl" + show(float(self.value)).replace(".", "p"))
 
-    ring_kind = None
+    @property
+    def ring_kind(self):
+        return None if self.ring == "none" else self.ring
 
     @property
     def ports(self):
-        return ["A1", "B1", "A2", "B2"]
+        return ["A1", "B1", "A2", "B2"] + (["VSS"] if self.ring_kind else [])
 
     # -----------------------------------------------------------------------
     # Sizes
@@ -182,6 +187,14 @@ class Loads(Primitive):
         for name, box in (("pSD", extension), ("EXTBlock", extension), ("SalBlock", blocked)):
             canvas.box(name, box.left - body.left, box.bottom - body.bottom,
                        last + box.right - body.left, box.top - body.bottom)
+        # Guard ring
+        # rppd has no tap of its own, so the ring is the bodies' only tie.
+        if self.ring_kind:
+            inner = top.dbbox()
+            outer = inner.enlarged(self.spacing + Ring.width, self.spacing + Ring.width)
+            canvas.ring(outer, Ring.width, self.ring_kind)
+            canvas.pin("Metal1", "VSS", outer.left, outer.bottom, outer.right, outer.bottom + Ring.width)
+
         self.wires.clear()
         self.wires.extend(canvas.wires)
         return top
@@ -191,9 +204,11 @@ class Loads(Primitive):
     # -----------------------------------------------------------------------
 
     def schematic(self, sheet):
+        body = {"body": "VSS"} if self.ring_kind else {}
         placed = {"1": 0, "2": 0}
         for owner in self.order():
             placed[owner] += 1
-            sheet.resistor(f"R{owner}_{placed[owner]}", MODEL, f"A{owner}", f"B{owner}", self.width, self.length)
+            sheet.resistor(f"R{owner}_{placed[owner]}", MODEL, f"A{owner}", f"B{owner}", self.width, self.length,
+                           **body)
         for index, net in ((1, "A1"), (2, "A2")):
-            sheet.resistor(f"RX{index}", MODEL, net, net, self.width, self.length)
+            sheet.resistor(f"RX{index}", MODEL, net, net, self.width, self.length, **body)

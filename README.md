@@ -10,8 +10,10 @@ differential switch pair, the cascode mirror, the rppd loads and the guard
 ring, with the guard-ring enclosure check. dac5's own cells follow: its bias
 (the unit reference, the VCAS loop and the keep-alive sinks) and its retiming
 logic (decoder, flip-flops, switch drivers and clock tree), drawn as rows of
-kit devices by `pocsteer.cells`, and the four segment switch pairs. The dac5
-block and the LDO follow. Open items stand in `signoff/pending`.
+kit devices by `pocsteer.cells`, the four segment switch pairs, the output
+cascode and the ringed loads. The dac5 block (`pocsteer.blocks`) places them
+in its schematic and is signed off on that schematic until its layout exists.
+The LDO follows. Open items stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -25,23 +27,28 @@ Both install the package with `pip install -e '.[test]'` first. `.ci/run` does
 the same on a clean clone, installs the Debian packages it needs, and prints
 the pending list and its own run time.
 
-The primitives can be made one at a time:
+The primitives and the dac5 block can be made one at a time:
 
     pocsteer prim unitarray --units 31 --pattern centroid --dummies 1 --ring ptap -o build/cs31
     pocsteer prim swpair --w 2u --l 0.13u --fingers 4 -o build/sw1
     pocsteer prim mirror --ratio 32:31 --flavour nmos_hv -o build/cm1
     pocsteer prim loads --value 50 -o build/rl50
     pocsteer prim ring --kind ptap -o build/ring
+    pocsteer block dac5 --msb-unary 3 --lsb-binary 3 --ifs 3.2m -o build/dac5
 
-or from Python, with lengths in metres:
+or from Python, with lengths in metres and currents in amperes:
 
-    from pocsteer import prims
+    from pocsteer import blocks, prims
     array = prims.unit_array(31, pattern="centroid", dummies=1)
     array.grouped([8, 8, 8, 4, 2, 1], name="cs31seg").write("build/cs31seg")
+    blocks.dac5(array=array).write("build/dac5")
 
 The regrouped array has other drain ports than cs31, so it gets a name of its
-own. `pocsteer prim unitarray --help` lists each option with its unit, default
-and range. `pocsteer cells -o build/prims` writes every cell that the prims
+own. The block regroups the array it is given into its segments (8, 8, 8, 4, 2
+and 1 units) and writes its schematic, symbol and netlist, with the schematic
+and symbol of each of its own cells beside them. `pocsteer prim unitarray
+--help` and `pocsteer block dac5 --help` list each option with its unit,
+default and range. `pocsteer cells -o build/prims` writes every cell that the prims
 sign-off reads, and `pocsteer cells --block dac5 -o build/dac5` every cell of
 the dac5 sign-off.
 
@@ -57,7 +64,7 @@ Makefile points it at `build/devices`.
 | Target | Work |
 |---|---|
 | `make prims` | Every cell of the primitives' registry, the default cells and the signed-off variants, in build/prims |
-| `make dac5` | dac5's own cells and its segment switch pairs, in build/dac5 |
+| `make dac5` | The dac5 block, its own cells and its segment switch pairs, in build/dac5 |
 | `make enclosure` | The guard-ring enclosure check on every ringed cell of `BLOCK` (default prims) |
 | `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims, or dac5) |
 | `make signoff` | The whole sign-off of `BLOCK` (`make signoff BLOCK=dac5` for dac5's cells) |
@@ -82,15 +89,16 @@ The project needs these tools on the PATH, with the kit in `$PDK_ROOT`:
 `signoff run signoff/prims.toml` ends with SIGNOFF PASS, and only a run whose
 last line is SIGNOFF PASS is signed off. `signoff run signoff/dac5.toml` signs
 off dac5's own cells against the rows of the project's own that its
-configuration holds, and ends with SIGNOFF OPEN while the rows of the dac5
-block stay in the pending list. The rows of the LDO stay there too until it
-is built.
+configuration holds, and measures every row of the dac5 block that the static
+and counter benches feed on the block's schematic. It ends with SIGNOFF OPEN
+while the rows of the dac5 block stay in the pending list for the extracted
+netlist. The rows of the LDO stay there too until it is built.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| pocsteer/ | The package: kit, devices, drawing, schematic writer, placement, primitives, dac5's own cells, measurements, checks, command |
+| pocsteer/ | The package: kit, devices, drawing, schematic writer, placement, primitives, dac5's own cells, blocks, measurements, checks, command |
 | benches/ | ngspice decks run by the sign-off |
 | signoff/ | Sign-off configurations, the locked limits and the pending list. prims_rc.toml, prims_hand.toml and dac5_hand.toml are study configurations, run outside CI |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted-fault patches |
