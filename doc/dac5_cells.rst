@@ -79,8 +79,8 @@ before the loop holds REPSRC.
 
 MKA1 and MKA2 (2.33 um / 2 um at VBN) each sink about 5 uA from KA1 and KA2,
 the sources of the two output cascodes, so an idle leg's cascode stays on. The
-keep-alive currents flow through the loads, so the VTT current of dac5 is
-the full-scale current plus 10 uA. VBN carries about 1.7 pF (CVBN) and VCAS
+keep-alive currents flow through the loads, so the VTT current of dac5
+holds them beside the full-scale current (dac5 datasheet, section 1.4). VBN carries about 1.7 pF (CVBN) and VCAS
 about 3.5 pF (CVCAS) of sg13_hv_nmos gate capacitance against VSS. The bias
 draws no current from VDDL. VDDL reaches only the gate of MSWREP.
 

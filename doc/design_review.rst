@@ -87,8 +87,10 @@ marked not built yet has no covering test or run until its step lands.
        sampling CLK edge, and the stretch row latency (clk_to_settle_ps)
        holds the stricter reading (2.8).
      - settle_ps measurement tests with first-order steps of S = 1 and
-       S = 10, and a 1 LSB step with tau = 430 ps that must fail
-     - Not built yet, step 3
+       S = 10 (test_first_order_settling), and a 1 LSB step with
+       tau = 430 ps that exceeds the settling row's limit
+       (test_slow_settling_breaks_the_limit)
+     - 3
    * - R3
      - A centroid rule that spreads each group over both halves of all rows
        and columns cannot place the one-unit group, nor an eight-unit group
@@ -170,17 +172,18 @@ marked not built yet has no covering test or run until its step lands.
      - minor
      - The ideal step is placed at the output's 50 % crossing (5.3).
      - glitch_pvs measurement test with a triangle of known area on a
-       delayed step
-     - Not built yet, step 3
+       delayed step (test_glitch_reads_the_triangle)
+     - 3
    * - M2
      - ifs_ma defined as the largest deviation from 3.2 mA fails the 2.88 mA
        minimum when printed as it stands.
      - minor
      - ifs_ma is the VTT current at the code farthest from 3.2 mA, and
        ifs_ma and clk_to_out_ps each gain a second source (5.3, 5.4).
-     - ifs_ma against the deck's meas avg of the VTT current, and the
-       clk_to_out_ps test with a delayed synthetic step
-     - Not built yet, step 3
+     - ifs_ma against ngspice's meas avg of the VTT current over the same
+       windows (test_ifs_against_ngspice_meas), and the clk_to_out_ps test
+       with a delayed synthetic step (test_clk_to_out_at_the_midpoint)
+     - 3
    * - M3
      - ``signoff sim`` empties build/signoff/NAME, so a design look or a long
        Monte Carlo would wipe the sign-off report that the datasheet reads.
@@ -188,17 +191,21 @@ marked not built yet has no covering test or run until its step lands.
      - ``make signoff CORNER=...`` writes to build/look/ and ``make mc`` to
        build/mc/ (8).
      - A design look and a ``make mc`` run that must leave the sign-off
-       report in place
-     - Not built yet, steps 3 and 5
+       report in place. The design look is tested
+       (test_design_look_leaves_the_signoff_report). ``make mc`` is not
+       built yet.
+     - 3 (design look); 5 (``make mc``)
    * - M4
      - While dac5 has no layout its rows are items named ROW/schematic, which
        a pending row dac5:spec:ROW does not cover.
      - minor
      - A pending row for such an item is written dac5:spec:ROW/schematic,
        which the lock allows (5.6).
-     - The pending list printed by CI once dac5 is signed off on its
-       schematic
-     - Not built yet, step 3
+     - The dac5 sign-off on the schematic, in which every ROW/schematic item
+       that the static and counter benches feed is met, so no such pending
+       row is needed, and each ROW item stays open on dac5:spec:ROW for the
+       extracted netlist (dac5 datasheet, section 5)
+     - 3
 
 3 Cases from the second review
 ==============================

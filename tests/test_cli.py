@@ -158,3 +158,14 @@ def test_bench_decks_start_with_a_title():
     for deck in (ROOT / "benches").glob("*.sp"):
         first = deck.read_text().splitlines()[0]
         assert first.strip() and not first.startswith("*"), deck.name
+
+
+@pytest.mark.parametrize("block", ["prims", "dac5"])
+def test_design_look_leaves_the_signoff_report(block):
+    # A design look simulates into build/look, never over build/signoff,
+    # whose report the datasheets read
+    run = subprocess.run(["make", "-n", "signoff", f"BLOCK={block}", "CORNER=mos_ss"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    simulations = [line for line in run.stdout.splitlines() if "signoff " in line]
+    assert simulations and all("signoff sim " in line and "--out build/look/" in line for line in simulations)

@@ -60,17 +60,14 @@ def cascode(current_ma=3.52):
                Mos("MDR", "sg13_hv_nmos", *dummy)))
 
     # Source decoupling, about 0.4 pF
-    # At the 31 to 0 wrap every switch of the idle leg turns on at once, and
-    # their gate-drain charge lifts that leg's drain bus from its idle level
-    # by 0.5 V, past the 1.65 V limit of the switches. The capacitor holds the
-    # lift to 0.1 V and also takes up the carry's glitch current.
+    # The capacitor holds the drain bus when every switch of an idle leg turns
+    # on at the 31 to 0 wrap, whose gate charge would otherwise lift the bus
+    # by 0.5 V, past the switches' 1.65 V limit.
     caps = Row((Mos("MCS", "sg13_hv_nmos", "VSS", "S", "VSS", "VSS", 100.0, 1.0, 10),))
 
-    # Output sink, five of the unit's fingers at VBN, about 64 uA
-    # The same lift cuts off an idle cascode, whose keep-alive then no longer
-    # holds the output below VTT, and the charge coupled through the cascode
-    # lifts the output 2 mV above VTT. This sink, which no switching
-    # interrupts, holds an idle output 3.5 mV below VTT.
+    # Output sink, five unit fingers at VBN, about 70 uA
+    # The sink holds an idle output below VTT through the same wrap, which
+    # cuts off the idle cascode and its keep-alive.
     sink = Row((Mos("MSK", "sg13_hv_nmos", "D", "VBN", "VSS", "VSS", 30.0, 2.0, 5),))
     return RowCell(name="dac5_cascode", ports=("D", "G", "S", "VBN", "VSS"), rows=(caps, row, sink), ring="ptap",
                    pins={"D": "top", "G": "left", "VBN": "left", "S": "bottom"},
