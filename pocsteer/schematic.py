@@ -157,17 +157,25 @@ class Schematic:
                          f"{{name=p{labels} lab={port}}}")
 
         # Devices on a grid, a net label on each pin
-        # Own cells by their symbol in the same folder, with no m
-        for index, (name, model, nets, params) in enumerate(self.devices):
-            x, y = PITCH * (index % COLUMNS), PITCH * (index // COLUMNS)
+        # Own cells go on a wider grid below the devices, by their symbol in
+        # the same folder and with no m.
+        kit_devices = [device for device in self.devices if device[3] is not None]
+        below = PITCH * (len(kit_devices) // COLUMNS + 2)
+        placed = {"kit": 0, "own": 0}
+        for name, model, nets, params in self.devices:
             if params is None:
-                x, y = 2 * x, 2 * y
+                index = placed["own"]
+                x, y = 2 * PITCH * (index % COLUMNS), below + 3 * PITCH * (index // COLUMNS)
                 lines.append(f"C {{{model}.sym}} {x} {y} 0 0 {{name={name}}}")
                 pins = self._cell(model).pins()
+                placed["own"] += 1
             else:
+                index = placed["kit"]
+                x, y = PITCH * (index % COLUMNS), PITCH * (index // COLUMNS)
                 body = "\n".join(f"{key}={value}" for key, value in params.items())
                 lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n{body}\n}}")
                 pins = kit_symbol(model)["pins"]
+                placed["kit"] += 1
             for pin, pin_x, pin_y in pins:
                 labels += 1
                 flip = 1 if pin_x >= 0 else 0
