@@ -14,6 +14,7 @@ import pytest
 
 from pocsteer.measure import MeasureError, counter
 from pocsteer.measure.__main__ import main
+from synthetic import Waves
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -22,9 +23,7 @@ FIRST = 1e-9
 SLOW = 2e-9
 FAST = 500e-12
 CLOCK_RAMP = 20e-12
-DATA_RAMP = 30e-12
 LSB = 1e-3
-COMMON = 0.9
 SAMPLE = 1e-12
 
 # Output ramp start after the CLK edge, and its length
@@ -41,7 +40,7 @@ VECTORS = ["v(clk)", "v(vddl)", "v(d4)", "v(d0)", "v(outp)", "v(outn)", "itt", "
 # Synthetic bench
 # ---------------------------------------------------------------------------
 
-class Bench:
+class Bench(Waves):
     """Piecewise-linear waveforms of the counter bench.
 
     The output moves to the level of each code DELAY after the edge that
@@ -50,28 +49,17 @@ class Bench:
     sampled every SAMPLE up to the next edge.
     """
 
+    digits = 12
+
     def __init__(self):
-        self.codes = list(range(32)) * 3 + [0]
+        super().__init__(list(range(32)) * 3 + [0])
         self.intervals = [SLOW] * 32 + [FAST] * 64
         self.levels = [code * LSB for code in range(32)]
-        self.vddl = 1.2
-        self.data_high = 1.0   # high and low data levels, as fractions of VDDL
-        self.data_low = 0.0
         self.iddl = (0.3, 1.5)  # slow and fast pass, mA
         self.steps = {}        # edge index: shape of its step
-        self.extra = {}        # vector: points added onto it
 
     def edge(self, index):
         return FIRST + sum(self.intervals[:index])
-
-    def add(self, vector, index, points):
-        """Points (time after edge index, value) added onto a vector."""
-        self.extra.setdefault(vector, []).append([(self.edge(index) + t, v) for t, v in points])
-
-    def add_output(self, index, points):
-        """Points added onto the differential output, split between OUTP and OUTN."""
-        self.add("v(outp)", index, [(t, v / 2) for t, v in points])
-        self.add("v(outn)", index, [(t, -v / 2) for t, v in points])
 
     def _clock(self):
         points = [(0.0, 0.0)]
@@ -80,16 +68,6 @@ class Bench:
             fall = rise + FAST / 2
             points += [(rise - CLOCK_RAMP / 2, 0.0), (rise + CLOCK_RAMP / 2, self.vddl),
                        (fall - CLOCK_RAMP / 2, self.vddl), (fall + CLOCK_RAMP / 2, 0.0)]
-        return points
-
-    def _data(self, bit):
-        high, low = self.data_high * self.vddl, self.data_low * self.vddl
-        level = lambda code: high if (code >> bit) & 1 else low
-        points = [(0.0, level(self.codes[0]))]
-        for index in range(1, len(self.codes)):
-            change = self.edge(index) - self.intervals[index - 1] / 2
-            points += [(change, level(self.codes[index - 1])),
-                       (change + DATA_RAMP, level(self.codes[index]))]
         return points
 
     def _output(self):
@@ -111,40 +89,18 @@ class Bench:
         return [(0.0, slow), (begin - 300e-12, slow), (begin - 100e-12, fast),
                 (end + 100e-12, fast), (end + 300e-12, slow)]
 
-    def write(self, path, leave_out=(), text=None):
-        output = self._output()
-        signals = {
+    def signals(self):
+        return {
             "v(clk)": self._clock(),
             "v(vddl)": [(0.0, self.vddl)],
-            **{f"v(d{bit})": self._data(bit) for bit in (4, 3, 2, 1, 0)},
-            "v(outp)": [(t, COMMON + v / 2) for t, v in output],
-            "v(outn)": [(t, COMMON - v / 2) for t, v in output],
+            **{f"v(d{bit})": self.data(bit) for bit in (4, 3, 2, 1, 0)},
+            **self.outputs(self._output()),
             "itt": [(0.0, 3.2)],
             "iddl": self._supply(),
         }
-        end = self.edge(len(self.codes) - 1) + 400e-12
-        time = sorted({0.0, end} | {round(t, 18) for points in signals.values() for t, _ in points}
-                      | {round(t, 18) for shapes in self.extra.values() for points in shapes for t, _ in points})
-        time = np.array(time)
 
-        columns = {}
-        for name, points in signals.items():
-            t, v = zip(*points)
-            columns[name] = np.interp(time, t, v)
-        for name, shapes in self.extra.items():
-            for points in shapes:
-                t, v = zip(*points)
-                columns[name] = columns[name] + np.interp(time, t, v, left=0.0, right=0.0)
-        for name in leave_out:
-            del columns[name]
-
-        lines = [" " + "".join(f"{name:<16}" for name in ["time", *columns])]
-        lines += [" " + "  ".join(f"{value: .12e}" for value in row)
-                  for row in np.column_stack([time, *columns.values()])]
-        if text:
-            lines[text[0]] = text[1]
-        path.write_text("\n".join(lines) + "\n")
-        return path
+    def write(self, path, leave_out=(), text=None):
+        return super().write(path, self.edge(len(self.codes) - 1) + 400e-12, leave_out, text)
 
 
 def figures(tmp_path, bench, **options):

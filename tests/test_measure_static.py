@@ -12,14 +12,13 @@ import pytest
 
 from pocsteer.measure import MeasureError, static
 from pocsteer.measure.__main__ import main
+from synthetic import Waves
 
 CASES = Path(__file__).parent / "cases"
 
 PERIOD = 1e-9
 CLOCK_RAMP = 20e-12
-DATA_RAMP = 30e-12
 LSB = 1e-3
-COMMON = 0.9
 FULL_SCALE = 3.2
 
 # Output and ITT ramp start after the CLK edge, settled long before the
@@ -34,7 +33,7 @@ VECTORS = ["v(clk)", "v(vddl)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(
 # Synthetic bench
 # ---------------------------------------------------------------------------
 
-class Bench:
+class Bench(Waves):
     """Piecewise-linear waveforms of the static bench, one code a period.
 
     Code codes[n] is presented at the rising CLK edge at (n + 1) PERIOD, and
@@ -43,20 +42,13 @@ class Bench:
     """
 
     def __init__(self, codes=range(32), vddl=1.2):
-        self.codes = list(codes)
+        super().__init__(codes)
         self.vddl = vddl
         self.levels = [code * LSB for code in range(32)]
         self.currents = [FULL_SCALE] * 32
-        self.data_high = 1.0   # high and low data levels, as fractions of VDDL
-        self.data_low = 0.0
-        self.extra = {}        # vector: points added onto it
 
     def edge(self, index):
         return (index + 1) * PERIOD
-
-    def add(self, vector, index, points):
-        """Points (time after edge index, value) added onto a vector."""
-        self.extra.setdefault(vector, []).append([(self.edge(index) + t, v) for t, v in points])
 
     def _clock(self):
         points = [(0.0, 0.0)]
@@ -67,16 +59,6 @@ class Bench:
                        (fall - CLOCK_RAMP / 2, self.vddl), (fall + CLOCK_RAMP / 2, 0.0)]
         return points
 
-    def _data(self, bit):
-        high, low = self.data_high * self.vddl, self.data_low * self.vddl
-        level = lambda code: high if (code >> bit) & 1 else low
-        points = [(0.0, level(self.codes[0]))]
-        for index in range(1, len(self.codes)):
-            change = self.edge(index) - PERIOD / 2
-            points += [(change, level(self.codes[index - 1])),
-                       (change + DATA_RAMP, level(self.codes[index]))]
-        return points
-
     def _held(self, values):
         points = [(0.0, values[self.codes[0]])]
         for index in range(1, len(self.codes)):
@@ -84,49 +66,21 @@ class Bench:
             points += [(begin, values[self.codes[index - 1]]), (begin + RAMP, values[self.codes[index]])]
         return points
 
-    def write(self, path, leave_out=(), text=None):
-        output = self._held(self.levels)
-        signals = {
+    def signals(self):
+        return {
             "v(clk)": self._clock(),
             "v(vddl)": [(0.0, self.vddl)],
-            **{f"v(d{bit})": self._data(bit) for bit in (4, 3, 2, 1, 0)},
-            "v(outp)": [(t, COMMON + v / 2) for t, v in output],
-            "v(outn)": [(t, COMMON - v / 2) for t, v in output],
+            **{f"v(d{bit})": self.data(bit) for bit in (4, 3, 2, 1, 0)},
+            **self.outputs(self._held(self.levels)),
             "itt": self._held(self.currents),
         }
-        end = self.edge(len(self.codes)) + PERIOD / 4
-        time = sorted({0.0, end} | {round(t, 18) for points in signals.values() for t, _ in points}
-                      | {round(t, 18) for shapes in self.extra.values() for points in shapes for t, _ in points})
-        time = np.array(time)
 
-        columns = {}
-        for name, points in signals.items():
-            t, v = zip(*points)
-            columns[name] = np.interp(time, t, v)
-        for name, shapes in self.extra.items():
-            for points in shapes:
-                t, v = zip(*points)
-                columns[name] = columns[name] + np.interp(time, t, v, left=0.0, right=0.0)
-        for name in leave_out:
-            del columns[name]
-
-        lines = [" " + "".join(f"{name:<16}" for name in ["time", *columns])]
-        lines += [" " + "  ".join(f"{value: .10e}" for value in row)
-                  for row in np.column_stack([time, *columns.values()])]
-        if text:
-            lines[text[0]] = text[1]
-        path.write_text("\n".join(lines) + "\n")
-        return path
+    def write(self, path, leave_out=(), text=None):
+        return super().write(path, self.edge(len(self.codes)) + PERIOD / 4, leave_out, text)
 
 
 def figures(tmp_path, bench, **options):
     return static.measure(bench.write(tmp_path / "static.dat", **options))
-
-
-def add_output(bench, index, points):
-    """Points added onto the differential output, split between OUTP and OUTN."""
-    bench.add("v(outp)", index, [(t, v / 2) for t, v in points])
-    bench.add("v(outn)", index, [(t, -v / 2) for t, v in points])
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +100,7 @@ def test_worked_example(tmp_path):
     # with a sample every 1 ps to 1.1 ns: (100 x 0.3 + 100 x 0.4) / 200 = 0.35 mV.
     rise = [(700e-12, 0.0), (900e-12, 0.4e-3)]
     held = [(t * 1e-12, 0.4e-3) for t in range(901, 1100)]
-    add_output(bench, 9, rise + held + [(1100e-12, 0.4e-3), (1150e-12, 0.0)])
+    bench.add_output(9, rise + held + [(1100e-12, 0.4e-3), (1150e-12, 0.0)])
     result = figures(tmp_path, bench)
 
     assert result.ifs_ma == pytest.approx(FULL_SCALE + 0.044, abs=2e-6)
