@@ -512,7 +512,7 @@ Command                      Options
 ``pocsteer prim unitarray``  --units --pattern --dummies --ring --groups --w --l
                              --fingers --spacing --name -o
 ``pocsteer prim swpair``     --w --l --fingers --flavour --name -o
-``pocsteer prim mirror``     --ratio --w --l --cascode_w --cascode_l --flavour
+``pocsteer prim mirror``     --ratio --w --l --cascode-w --cascode-l --flavour
                              --name -o
 ``pocsteer prim loads``      --value --segments --w --name -o
 ``pocsteer prim ring``       --kind --width --spacing --name -o

@@ -131,11 +131,7 @@ def build_parser():
     for primitive in prims.PRIMITIVES:
         sub = prim.add_parser(primitive.command, help=primitive.__doc__,
                               description=f"{primitive.__doc__} Writes its GDS, schematic, symbol and netlist.")
-        for item in primitive.command_parameters():
-            sub.add_argument(f"--{item.name}", type=reader(item.metadata), default=argparse.SUPPRESS,
-                             metavar=item.metadata["kind"].upper(), help=describe(item))
-        sub.add_argument("-o", "--output", required=True, metavar="FOLDER",
-                         help="folder for the views, made if missing; other files in it are kept")
+        add_options(sub, primitive)
 
     block = top.add_parser("block", help="write one block's views").add_subparsers(
         dest="block", required=True, parser_class=Parser)

@@ -315,7 +315,7 @@ def test_help_gives_unit_default_and_range(primitive, capsys):
     text = " ".join(capsys.readouterr().out.split())
     text = text[text.index("options:"):]
     for item in primitive.parameters():
-        entry = text[text.index(f"--{item.name} "):].split(" --")[0]
+        entry = text[text.index(f"--{item.name.replace('_', '-')} "):].split(" --")[0]
         assert allowed(item.metadata) in entry
         if item.default is not None:
             unit = " um" if item.metadata["kind"] == "length" else ""

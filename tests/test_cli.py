@@ -118,7 +118,7 @@ def test_command_choices_follow_the_registry():
     for primitive in prims.PRIMITIVES:
         options = {option for action in primitives.choices[primitive.command]._actions
                    for option in action.option_strings if option.startswith("--")}
-        assert options == {f"--{item.name}" for item in primitive.parameters()} | {"--help", "--output"}
+        assert options == {f"--{item.name.replace('_', '-')}" for item in primitive.parameters()} | {"--help", "--output"}
         assert getattr(prims, primitive.function_name).__signature__ == primitive.call_signature()
 
 

@@ -138,13 +138,15 @@ def test_mirror_wires_meet_rating(ratio):
     (["--ratio", "1:65"], "ratio:", "from 1 to 64"),
     (["--flavour", "nmos_lv"], "flavour:", "nmos_hv, pmos_hv"),
     (["--l", "0.44u"], "l:", "0.45 to 20 um"),
-    (["--cascode_l", "0.44u"], "cascode_l:", "0.45 to 20 um"),
+    (["--cascode-l", "0.44u"], "cascode_l:", "0.45 to 20 um"),
     (["--w", "0.235u"], "w:", "0.24 to 20 um"),
-    (["--cascode_w", "0.235u"], "cascode_w:", "0.24 to 20 um"),
+    (["--cascode-w", "0.235u"], "cascode_w:", "0.24 to 20 um"),
     (["--w", "0"], "w:", "0.24 to 20 um"),
     (["--w", "-1u"], "w:", "0.24 to 20 um"),
     (["--w", "0.255u"], "w:", "0.01 um"),
-    (["--cascode_w", "0.255u"], "cascode_w:", "0.01 um"),
+    (["--cascode-w", "0.255u"], "cascode_w:", "0.01 um"),
+    (["--cascode_w", "10u"], "unrecognized arguments", "--cascode_w"),
+    (["--cascode_l", "1u"], "unrecognized arguments", "--cascode_l"),
 ], ids=lambda value: " ".join(value) if isinstance(value, list) else None)
 def test_mirror_command_refusals(sandbox, capsys, argv, parameter, piece):  # noqa: F811
     refused(sandbox, capsys, ["prim", "mirror", *argv, "-o", "out"], parameter, piece)
@@ -174,5 +176,7 @@ def test_ratio_at_its_limits():
 
 def test_mirror_in_the_command():
     assert cli.build_parser().parse_args(["prim", "mirror", "--ratio", "1:2", "-o", "x"]).ratio == "1:2"
+    options = cli.build_parser().parse_args(["prim", "mirror", "--cascode-w", "8u", "--cascode-l", "1u", "-o", "x"])
+    assert (options.cascode_w, options.cascode_l) == pytest.approx((8e-6, 1e-6))
     assert prims.by_command()["mirror"] is CascodeMirror
     assert kit.LMIN["hv"] == CascodeMirror.__dataclass_fields__["l"].metadata["least"]
