@@ -59,10 +59,14 @@ let unit_error = 100 * (i(vunit) / 103.23u - 1)
 let on_vds     = v(ka1) - v(cs)
 let idle_drain = v(ka2)
 let vcas       = v(vcas)
+let ibias_v    = v(ibias)
+let offset     = 1000 * (v(xbias.sense) - v(xbias.repcs))
 echo "unit_error_pct = $&unit_error"
 echo "vcas_v = $&vcas"
 echo "on_vds_v = $&on_vds"
 echo "idle_drain_v = $&idle_drain"
+echo "ibias_v = $&ibias_v"
+echo "sense_offset_mv = $&offset"
 
 * Voltage injection, then current injection
 ac dec 40 1k 1g
