@@ -116,19 +116,23 @@ def test_ring_removed_fails(tmp_path):
 
 
 def test_gap_in_ring_activ_fails(tmp_path):
-    assert not one(tmp_path, activ_gap=True).ok
+    result = one(tmp_path, activ_gap=True)
+    assert not result.ok
+    assert result.problems == ["no closed ptap ring around the device Activ"]
 
 
 def test_gap_in_ring_metal_only_fails(tmp_path):
     result = one(tmp_path, metal_gap=True)
     assert not result.ok
     assert any("Metal1" in problem for problem in result.problems)
+    assert result.problems == ["Metal1 on the ptap ring is not closed"]
 
 
 def test_ring_without_contacts_fails(tmp_path):
     result = one(tmp_path, contacts=False)
     assert not result.ok
     assert any("Cont" in problem for problem in result.problems)
+    assert result.problems == ["ptap ring carries no Cont"]
 
 
 def test_device_outside_ring_fails(tmp_path):
@@ -139,6 +143,7 @@ def test_device_outside_ring_fails(tmp_path):
     layout.write(str(path))
     [result] = enclosure.check(path, ["top"], "ptap", SPACING)
     assert not result.ok
+    assert result.problems == ["no closed ptap ring around the device Activ"]
 
 
 def test_wrong_kind_fails(tmp_path):
@@ -146,12 +151,15 @@ def test_wrong_kind_fails(tmp_path):
     [as_ptap] = enclosure.check(path, ["top"], "ptap", SPACING)
     [as_ntap] = enclosure.check(path, ["top"], "ntap", SPACING)
     assert not as_ptap.ok
+    assert as_ptap.problems == ["no closed ptap ring around the device Activ"]
     assert as_ntap.ok, as_ntap.problems
 
 
-def test_inner_tap_row_without_ring_fails(tmp_path):
-    assert not one(tmp_path, ring=False, rows=2).ok
-    assert not one(tmp_path, ring=False, rows=2, loose_row=True).ok
+@pytest.mark.parametrize("loose_row", [False, True])
+def test_inner_tap_row_without_ring_fails(tmp_path, loose_row):
+    result = one(tmp_path, ring=False, rows=2, loose_row=loose_row)
+    assert not result.ok
+    assert result.problems == ["no closed ptap ring around the device Activ"]
 
 
 def test_inner_tap_rows_joined_to_ring_pass(tmp_path):
@@ -172,6 +180,7 @@ def test_cell_without_devices_fails(tmp_path):
     layout.write(str(path))
     [result] = enclosure.check(path, ["top"], "ptap", SPACING)
     assert not result.ok
+    assert result.problems == ["no device Activ or resistor body to ring"]
 
 
 # ---------------------------------------------------------------------------
@@ -231,6 +240,7 @@ def test_spacing_just_below_design_fails(tmp_path):
     result = one(tmp_path, space=(1.0, 1.0, 0.295, 1.0))
     assert not result.ok
     assert result.min_space_um == pytest.approx(0.295)
+    assert result.problems == [f"device Activ is 0.295 um from the ptap ring, below {SPACING:.3f} um"]
 
 
 def test_spacing_at_design_passes(tmp_path):
@@ -244,6 +254,7 @@ def test_spacing_is_the_designs_not_the_activ_rule(tmp_path):
     result = one(tmp_path, space=(1.0, 1.0, 0.25, 1.0))
     assert kit.RULES["Act.b"] < 0.25
     assert not result.ok
+    assert result.problems == [f"device Activ is 0.250 um from the ptap ring, below {SPACING:.3f} um"]
 
 
 def test_spacing_must_be_given(tmp_path):
@@ -259,6 +270,7 @@ def test_least_space_is_reported(tmp_path, space):
 
 def test_spacing_argument(tmp_path):
     assert not one(tmp_path, spacing=1.01).ok
+    assert one(tmp_path, spacing=1.01).problems == ["device Activ is 1.000 um from the ptap ring, below 1.010 um"]
     assert one(tmp_path, spacing=1.0).ok
     assert one(tmp_path, spacing=1.0).min_space_um == pytest.approx(1.0)
 
@@ -268,12 +280,12 @@ def test_spacing_argument(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(enclosure.EnclosureError):
+    with pytest.raises(enclosure.EnclosureError, match="absent.gds: no such file"):
         enclosure.check(tmp_path / "absent.gds", ["top"], "ptap", SPACING)
 
 
 def test_garbled_file_fails():
-    with pytest.raises(enclosure.EnclosureError):
+    with pytest.raises(enclosure.EnclosureError, match="cannot read .*garbled_layout.txt"):
         enclosure.check(CASES / "garbled_layout.txt", ["top"], "ptap", SPACING)
 
 
@@ -281,15 +293,16 @@ def test_unknown_cell_fails(tmp_path):
     path = write(tmp_path, top={})
     [result] = enclosure.check(path, ["nocell"], "ptap", SPACING)
     assert not result.ok
+    assert result.problems == ["cell nocell is not in the GDS"]
 
 
 def test_empty_cell_list_fails(tmp_path):
-    with pytest.raises(enclosure.EnclosureError):
+    with pytest.raises(enclosure.EnclosureError, match="no cells given"):
         enclosure.check(write(tmp_path, top={}), [], "ptap", SPACING)
 
 
 def test_unknown_kind_fails(tmp_path):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="unknown ring kind 'nokind'"):
         enclosure.check(write(tmp_path, top={}), ["top"], "nokind", SPACING)
 
 
@@ -299,6 +312,7 @@ def test_cell_order_does_not_matter(tmp_path, order):
     results = {result.cell: result for result in enclosure.check(path, order, "ptap", SPACING)}
     assert results["ringed"].ok
     assert not results["bare"].ok
+    assert results["bare"].problems == ["no closed ptap ring around the device Activ"]
 
 
 # ---------------------------------------------------------------------------
