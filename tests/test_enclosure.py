@@ -257,6 +257,19 @@ def test_spacing_is_the_designs_not_the_activ_rule(tmp_path):
     assert result.problems == [f"device Activ is 0.250 um from the ptap ring, below {SPACING:.3f} um"]
 
 
+def test_distant_ring_is_measured(tmp_path):
+    # The search doubles from 0.3 um seven times before it reaches 25 um
+    result = one(tmp_path, space=(25.0, 25.0, 25.0, 25.0))
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(25.0)
+
+
+def test_spacing_wider_than_the_cell(tmp_path):
+    result = one(tmp_path, spacing=100.0)
+    assert result.min_space_um == pytest.approx(1.0)
+    assert result.problems == ["device Activ is 1.000 um from the ptap ring, below 100.000 um"]
+
+
 def test_spacing_must_be_given(tmp_path):
     with pytest.raises(ValueError, match="spacing"):
         enclosure.check(write(tmp_path, top={}), ["top"], "ptap", None)

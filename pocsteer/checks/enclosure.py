@@ -57,16 +57,17 @@ def _loops(region, device):
 
 
 def _min_space(device, ring, limit):
-    # Start at the rule and widen, so a large array yields few edge pairs.
-    threshold = max(limit, 1)
+    # Start the search at the design spacing and double it, so a large array
+    # yields few edge pairs. The ring encloses the device, so a search as wide
+    # as the box around both always finds a pair and ends the loop.
     span = device.bbox() + ring.bbox()
-    while True:
+    widest = span.width() + span.height() + 1
+    threshold = max(limit, 1)
+    pairs = device.separation_check(ring, threshold)
+    while pairs.is_empty() and threshold < widest:
+        threshold = min(2 * threshold, widest)
         pairs = device.separation_check(ring, threshold)
-        if not pairs.is_empty():
-            return min(pair.distance() for pair in pairs.each())
-        if threshold > 2 * max(span.width(), span.height(), 1):
-            return None
-        threshold *= 2
+    return min(pair.distance() for pair in pairs.each())
 
 
 def _check_cell(layout, name, kind, spacing):
@@ -110,14 +111,11 @@ def _check_cell(layout, name, kind, spacing):
     # Spacing
     limit = round(spacing / layout.dbu)
     space = _min_space(device, ring, limit)
-    if space is None:
-        result.problems.append(f"no space found between {what} and ring")
-    else:
-        result.min_space_um = space * layout.dbu
-        if space < limit:
-            result.problems.append(
-                f"{what} is {result.min_space_um:.3f} um from the "
-                f"{kind} ring, below {spacing:.3f} um")
+    result.min_space_um = space * layout.dbu
+    if space < limit:
+        result.problems.append(
+            f"{what} is {result.min_space_um:.3f} um from the "
+            f"{kind} ring, below {spacing:.3f} um")
 
     result.ok = not result.problems
     return result
