@@ -373,6 +373,20 @@ def test_data_changing_at_the_edge_fails(tmp_path):
         figures(tmp_path, bench)
 
 
+@pytest.mark.parametrize("into, refused", [(0.59, True), (0.61, False)])
+def test_data_margin_either_side(tmp_path, into, refused):
+    # Every CLK edge falls this far into the data ramps. D4 rises at code 16
+    # and reads 0.59 or 0.61 of VDDL there, 0.09 or 0.11 of VDDL from its
+    # threshold against a margin of 0.1.
+    bench = Bench(COUNT)
+    bench.data_shift = PERIOD / 2 - into * DATA_RAMP
+    if refused:
+        with pytest.raises(MeasureError, match=r"v\(d4\) is 0\.708 V at the CLK edge at 8\.5000 ns, too near"):
+            figures(tmp_path, bench)
+    else:
+        assert figures(tmp_path, bench).code_errors == 0
+
+
 def test_no_supply_fails(tmp_path):
     bench = Bench(COUNT)
     path = bench.write(tmp_path / "retime.dat")
