@@ -7,6 +7,7 @@ import pytest
 
 from pocsteer.measure import MeasureError, retime
 from pocsteer.measure.__main__ import main
+from specs import bound
 
 PERIOD = 500e-12
 CLOCK_RAMP = 20e-12
@@ -116,6 +117,12 @@ def figures(tmp_path, bench, **options):
     return retime.measure(bench.write(tmp_path / "retime.dat", **options))
 
 
+def printed(result, name):
+    """A figure as its report line gives it to the sign-off."""
+    lines = dict(line.split(" = ") for line in retime.report(result)[:4])
+    return float(lines[name])
+
+
 # ---------------------------------------------------------------------------
 # Hand calculation
 # ---------------------------------------------------------------------------
@@ -213,13 +220,15 @@ def test_thermometer_swapped_with_binary_fails(tmp_path):
 # clk_to_gate_ps
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("mid, expected", [(250e-12, 250.0), (251e-12, 251.0)])
-def test_clk_to_gate_at_and_past_limit(tmp_path, mid, expected):
+@pytest.mark.parametrize("past, passes", [(0.0, True), (1.0, False)])
+def test_clk_to_gate_at_and_past_limit(tmp_path, past, passes):
+    # GP3 at code 24 crosses half of VDDL this far past the limit
+    limit = bound("retime_clk_to_gate", "max")
     bench = Bench(COUNT)
-    bench.delay[(24, "gp3")] = mid - GATE_RAMP / 2
+    bench.delay[(24, "gp3")] = (limit + past) * 1e-12 - GATE_RAMP / 2
     result = figures(tmp_path, bench)
-    assert result.clk_to_gate_ps == pytest.approx(expected, abs=0.01)
-    assert (result.clk_to_gate_ps <= 250) == (expected <= 250)
+    assert result.clk_to_gate_ps == pytest.approx(limit + past, abs=0.01)
+    assert (printed(result, "clk_to_gate_ps") <= limit) == passes
 
 
 @pytest.mark.parametrize("index, gate", [
@@ -239,14 +248,17 @@ def test_slowest_gate_anywhere(tmp_path, index, gate):
 # skew_ps
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("late, expected", [(10e-12, 10.0), (10.5e-12, 10.5)])
-def test_skew_at_and_past_limit(tmp_path, late, expected):
+@pytest.mark.parametrize("past, passes", [(0.0, True), (0.5, False)])
+def test_skew_at_and_past_limit(tmp_path, past, passes):
+    # Path 4 switches this far past the limit after the others at code 32
+    limit = bound("retime_skew", "max")
+    late = (limit + past) * 1e-12
     bench = Bench(COUNT)
     bench.delay[(32, "gn4")] = DELAY + late
     bench.delay[(32, "gp4")] = DELAY + late
     result = figures(tmp_path, bench)
-    assert result.skew_ps == pytest.approx(expected, abs=0.01)
-    assert (result.skew_ps <= 10) == (expected <= 10)
+    assert result.skew_ps == pytest.approx(limit + past, abs=0.01)
+    assert (printed(result, "skew_ps") <= limit) == passes
 
 
 @pytest.mark.parametrize("path, shift", [(1, 10.5e-12), (1, -10.5e-12), (6, 10.5e-12), (6, -10.5e-12)])
@@ -298,14 +310,17 @@ def test_timing_at_the_settling_crossing(tmp_path):
 # crossing_pct
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("early, expected", [(0.0, 50.0), (1e-12, 49.5)])
-def test_crossing_at_and_past_limit(tmp_path, early, expected):
-    # The falling gate of path 3 starts 1 % of its ramp early at code 24
+@pytest.mark.parametrize("past, passes", [(0.0, True), (0.5, False)])
+def test_crossing_at_and_past_limit(tmp_path, past, passes):
+    # GP3 falls early by e at code 24, so path 3 meets at 50 (1 - e / GATE_RAMP)
+    # % of VDDL. At a 50 % limit e is 0 ps, then 1 ps.
+    limit = bound("retime_crossing", "min")
+    expected = limit - past
     bench = Bench(COUNT)
-    bench.delay[(24, "gp3")] = DELAY - early
+    bench.delay[(24, "gp3")] = DELAY - GATE_RAMP * (1 - expected / 50)
     result = figures(tmp_path, bench)
     assert result.crossing_pct == pytest.approx(expected, abs=0.01)
-    assert (result.crossing_pct >= 50) == (expected >= 50)
+    assert (printed(result, "crossing_pct") >= limit) == passes
 
 
 @pytest.mark.parametrize("index, path", [(0, 1), (0, 6), (32, 1), (32, 6)])

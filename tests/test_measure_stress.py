@@ -12,6 +12,7 @@ import pytest
 from pocsteer.measure import MeasureError, read, stress
 from pocsteer.measure.__main__ import main
 from pocsteer.measure.netlist import devices
+from specs import bound
 
 CASES = Path(__file__).parent / "cases"
 DECK = ["stress_top.sp", "stress_cells.spice", "stress_models.lib"]
@@ -139,14 +140,31 @@ def test_hand_calculation(deck, tmp_path):
     assert result.devices == 4
 
 
-@pytest.mark.parametrize("peak, passes", [(1.65, True), (1.66, False)])
-def test_limit(deck, tmp_path, peak, passes):
+def printed(capsys, kind):
+    """The figure line of the command's output, as the sign-off reads it."""
+    lines = capsys.readouterr().out.splitlines()
+    name, value = lines[0].split(" = ")
+    assert name == f"{kind}_stress_v"
+    return float(value), lines[1]
+
+
+@pytest.mark.parametrize("past, passes", [(0.0, True), (0.01, False)])
+def test_limit(deck, tmp_path, capsys, past, passes):
+    # The drain of xb.x2.xn dips below ground while its source sits 0.1 V
+    # under the limit. The difference need not be exact in floating point
+    # (1.55 V against -0.1 V is 1.6500000000000001), so the printed figure is
+    # compared.
+    limit = bound("lv_stress", "max")
     time = np.linspace(0, 4e-9, 5)
     nodes = quiet(time)
-    nodes["xb.x2.s"] = np.array([0, 0.5, peak, 0.5, 0])
-    result = stress.measure(deck, write(tmp_path / "data.dat", time, nodes), "lv")
-    assert result.volts == pytest.approx(peak, abs=1e-9)
-    assert (result.volts <= 1.65) == passes
+    nodes["y"] = np.array([0, 0, -0.1 - past, 0, 0])
+    nodes["xb.x2.s"] = np.array([0, 0.5, limit - 0.1, 0.5, 0])
+    data = write(tmp_path / "data.dat", time, nodes)
+    assert main(["stress", "--kind", "lv", str(deck), str(data)]) == 0
+    volts, where = printed(capsys, "lv")
+    assert volts == pytest.approx(limit + past, abs=1e-9)
+    assert (volts <= limit) == passes
+    assert where == "stress: 4 lv devices, largest between d and s of xb.x2.xn at 2.0000 ns"
 
 
 @pytest.mark.parametrize("high, low", [
@@ -208,15 +226,17 @@ def test_hv_peak_on_either_kind(tmp_path, high, low):
     assert result.devices == 2
 
 
-@pytest.mark.parametrize("peak, passes", [(3.6, True), (3.61, False)])
+@pytest.mark.parametrize("past, passes", [(0.0, True), (0.01, False)])
 @pytest.mark.parametrize("side", ["n", "p"])
-def test_hv_limit(tmp_path, side, peak, passes):
-    # The source alone at the peak
-    deck, data = hv_pair(tmp_path, {f"s{side}": (2, peak)})
-    result = stress.measure(deck, data, "hv")
-    assert result.volts == pytest.approx(peak, abs=1e-9)
-    assert result.device == f"x{side}"
-    assert (result.volts <= 3.6) == passes
+def test_hv_limit(tmp_path, capsys, side, past, passes):
+    # The drain below ground, the source 0.1 V under the limit
+    limit = bound("hv_stress", "max")
+    deck, data = hv_pair(tmp_path, {f"d{side}": (2, -0.1 - past), f"s{side}": (2, limit - 0.1)})
+    assert main(["stress", "--kind", "hv", str(deck), str(data)]) == 0
+    volts, where = printed(capsys, "hv")
+    assert volts == pytest.approx(limit + past, abs=1e-9)
+    assert (volts <= limit) == passes
+    assert where == f"stress: 2 hv devices, largest between d and s of x{side} at 2.0000 ns"
 
 
 def test_hv_kind_missing_fails_with_data(tmp_path):
