@@ -313,8 +313,10 @@ def test_timing_at_the_settling_crossing(tmp_path):
 @pytest.mark.parametrize("past, passes", [(0.0, True), (0.5, False)])
 def test_crossing_at_and_past_limit(tmp_path, past, passes):
     # GP3 falls early by e at code 24, so path 3 meets at 50 (1 - e / GATE_RAMP)
-    # % of VDDL. At a 50 % limit e is 0 ps, then 1 ps.
+    # % of VDDL. At a 50 % limit e is 0 ps, then 1 ps. Every other pair meets
+    # at 50 %, so a higher limit needs another bench.
     limit = bound("retime_crossing", "min")
+    assert limit <= 50
     expected = limit - past
     bench = Bench(COUNT)
     bench.delay[(24, "gp3")] = DELAY - GATE_RAMP * (1 - expected / 50)
