@@ -101,12 +101,20 @@ def test_devices_after_end_and_in_control_are_not_read(tmp_path):
     (".subckt c p\nx1 p c\n.ends\nx0 a c\n", "nest deeper"),
     (".include absent.spice\n", "absent.spice: no such file"),
     (".lib absent.lib typ\n", "absent.lib: no such file"),
+    ("+ x1 a b 0 0 sg13_lv_nmos\n", "bad.sp line 2: continuation with no line before it"),
 ])
 def test_bad_netlists_fail(tmp_path, text, problem):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad netlist\n" + text + ".end\n")
     with pytest.raises(MeasureError, match=problem):
         devices(deck, "lv")
+
+
+@pytest.mark.parametrize("title", ["xor bench", "x9 a b 0 0 sg13_lv_nmos", "+ continued", ".subckt c p"])
+def test_title_line_is_not_read(tmp_path, title):
+    deck = tmp_path / "titled.sp"
+    deck.write_text(f"{title}\nx1 a b 0 0 sg13_lv_nmos\n.end\n")
+    assert [device.name for device in devices(deck, "lv")] == ["x1"]
 
 
 def test_missing_netlist_fails(tmp_path):

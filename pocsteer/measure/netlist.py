@@ -50,7 +50,7 @@ def _strip(text):
     return re.sub(r"\s*=\s*", "=", text.strip())
 
 
-def _logical_lines(path):
+def _logical_lines(path, title=False):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -58,6 +58,10 @@ def _logical_lines(path):
         raw = path.read_text(errors="replace").splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
+    # ngspice takes the first line of a deck as its title, whatever it holds
+    if title:
+        raw[:1] = [""]
+
     lines = []
     for number, text in enumerate(raw, 1):
         stripped = text.strip()
@@ -84,7 +88,7 @@ def _target(line, word):
 def _read(path, library, seen, top=False):
     """The element and .subckt lines of a deck and its .include files."""
     lines, control = [], False
-    for line in _logical_lines(path):
+    for line in _logical_lines(path, title=top):
         head = line.text.split()[0].lower()
         if head == ".control":
             control = True
