@@ -101,6 +101,13 @@ def test_devices_after_end_and_in_control_are_not_read(tmp_path):
     (".subckt c p\nx1 p c\n.ends\nx0 a c\n", "nest deeper"),
     (".include absent.spice\n", "absent.spice: no such file"),
     (".lib absent.lib typ\n", "absent.lib: no such file"),
+    (".subckt c p\nx1 p 0 0 0 sg13_lv_nmos\n.ends\n.subckt c p\nx1 p 0 0 0 sg13_lv_pmos\n.ends\nx0 a c\n",
+     "bad.sp line 5: .subckt c is defined twice"),
+    (".subckt\n.ends\n", "bad.sp line 2: .subckt without a name"),
+    ("x1 a b 0 0 sg13_lv_nmos\n.ends\n", "bad.sp line 3: .ends without .subckt"),
+    ("x1 w=1u\n", "bad.sp line 2: instance x1 names no subcircuit"),
+    (".include\n", "bad.sp line 2: .include names no file"),
+    (".include bad.sp\n", "bad.sp line 2: .*bad.sp includes itself"),
     ("+ x1 a b 0 0 sg13_lv_nmos\n", "bad.sp line 2: continuation with no line before it"),
 ])
 def test_bad_netlists_fail(tmp_path, text, problem):
@@ -108,6 +115,24 @@ def test_bad_netlists_fail(tmp_path, text, problem):
     deck.write_text("bad netlist\n" + text + ".end\n")
     with pytest.raises(MeasureError, match=problem):
         devices(deck, "lv")
+
+
+def test_continuation_opening_an_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n+ x1 a b 0 0 sg13_lv_nmos\n")
+    deck = tmp_path / "top.sp"
+    deck.write_text("top\n.include cells.spice\nx1 a b 0 0 sg13_lv_nmos\n.end\n")
+    with pytest.raises(MeasureError, match="cells.spice line 2: continuation with no line before it"):
+        devices(deck, "lv")
+
+
+def test_unreadable_netlist_fails(deck, monkeypatch):
+    def refuse(self, *args, **options):
+        raise OSError(5, "Input/output error")
+
+    with monkeypatch.context() as patch:
+        patch.setattr(Path, "read_text", refuse)
+        with pytest.raises(MeasureError, match="stress_top.sp: cannot read: .*Input/output error"):
+            devices(deck, "lv")
 
 
 @pytest.mark.parametrize("title", ["xor bench", "x9 a b 0 0 sg13_lv_nmos", "+ continued", ".subckt c p"])
