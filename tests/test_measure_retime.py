@@ -289,6 +289,21 @@ def test_skew_ignores_edges_where_a_path_stays(tmp_path):
     assert figures(tmp_path, bench).skew_ps == pytest.approx(0, abs=1e-6)
 
 
+def test_gates_that_never_change_fail(tmp_path):
+    # The code stays at 5, where the gates start
+    with pytest.raises(MeasureError, match="retime.dat: no switch gate changes state after any evaluated CLK edge"):
+        figures(tmp_path, Bench([5] * 4, start=5))
+
+
+def test_pairs_that_never_change_fail(tmp_path):
+    # From code 0 the code steps to 1 and stays, but GP6 is held high, so GN6
+    # rises to meet it and the pair never crosses
+    bench = Bench([1] * 4, start=0)
+    bench.stuck |= {(index, "gp6") for index in range(4)}
+    with pytest.raises(MeasureError, match="retime.dat: no switch pair changes state after any evaluated CLK edge"):
+        figures(tmp_path, bench)
+
+
 def test_skew_without_a_full_change_fails(tmp_path):
     with pytest.raises(MeasureError, match="no evaluated CLK edge changes all six paths"):
         figures(tmp_path, Bench(range(0, 31)))
@@ -413,7 +428,7 @@ def test_no_supply_fails(tmp_path):
     for row in rows:
         row[column] = "0.0"
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match=r"retime.dat: v\(vddl\) is 0 V at the CLK edge at 0\.4900 ns"):
         retime.measure(path)
 
 

@@ -138,7 +138,7 @@ def test_one_row_fails(tmp_path):
 def test_binary_file_fails(tmp_path):
     path = tmp_path / "binary.dat"
     path.write_bytes(b"\xff\xfe\x00\x01time")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="binary.dat: cannot read"):
         read(path)
 
 
