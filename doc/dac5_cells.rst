@@ -24,7 +24,8 @@ at the drain of the replica switch MSWREF. The replica switch (sg13_lv_nmos,
 5 um / 0.13 um, one unit's share of a segment switch) stands on the reference
 device MREF, whose gate is VBN, so the pair is diode-connected through the
 switch. The gate of MSWREF is the IBIAS pin itself, which sits one RLEVEL
-drop (about 0.3 V) above VBN, at 1.14 V to 1.25 V over the corners. That
+drop (about 0.3 V) above VBN, at 1.151 V (mos_ff) to 1.261 V (mos_ss) as the
+bias testbench prints it (ibias_v, section 5.1). That
 level comes from IBIAS in the VDDH domain and not from VDDL, so IBIAS has a
 path to VSS while VDDL is 0 (finding R1 of the design review).
 
@@ -62,7 +63,8 @@ all in the VDDH domain and all biased from IBIAS, so it works while VDDL is 0
 (finding B1).
 
 The sense-side input MINP is 1.5 times wider than MINN. The offset holds
-SENSE 50 mV to 70 mV above the point the drop alone would give, because with
+SENSE 53 mV to 72 mV above the point the drop alone would give (SENSE less
+REPCS, printed as sense_offset_mv by the bias testbench), because with
 VDDL at 0 REPCS is at VSS, where SENSE cannot follow it. Without the offset
 the amplifier would sit at its output limit and take microseconds to settle.
 
@@ -70,7 +72,7 @@ The amplifier output AMPO drives the sink's gate SGATE through RGATE, a
 short rppd body that the bias testbench uses as the loop's break point
 (section 4.1). A series RC of 20 kohm (RCOMP) and about 2.9 pF (CCOMP) at AMPO
 compensates the loop. The feed's gate is filtered by RFEED (50 kohm) and
-CFEED (about 3 pF, to VDDH), so that at power-up the feed follows its bias
+CFEED (about 3.4 pF, to VDDH), so that at power-up the feed follows its bias
 about 200 ns behind the amplifier's tail and cannot charge VCAS towards VDDH
 before the loop holds REPSRC.
 
@@ -80,8 +82,9 @@ before the loop holds REPSRC.
 MKA1 and MKA2 (2.33 um / 2 um at VBN) each sink about 5 uA from KA1 and KA2,
 the sources of the two output cascodes, so an idle leg's cascode stays on. The
 keep-alive currents flow through the loads, so the VTT current of dac5
-holds them beside the full-scale current (dac5 datasheet, section 1.4). VBN carries about 1.7 pF (CVBN) and VCAS
-about 3.5 pF (CVCAS) of sg13_hv_nmos gate capacitance against VSS. The bias
+holds them beside the full-scale current (dac5 datasheet, section 1.4). VBN
+carries about 1.6 pF (CVBN) and VCAS about 3.4 pF (CVCAS) of sg13_hv_nmos
+gate capacitance against VSS (section 5.1 gives the method). The bias
 draws no current from VDDL. VDDL reaches only the gate of MSWREP.
 
 1.4 Ports
@@ -111,8 +114,9 @@ layout, so the testbenches probe them on the extracted netlist as
 -----------
 
 The devices of dac5_bias are listed below. Every sg13_hv_nmos mirror device
-at VBN has a length of 2 um, and all but the keep-alive sinks use the
-array's 6 um finger.
+at VBN has a length of 2 um. All of them use the array's 6 um finger except
+the keep-alive sinks and MREF2, the one 4.5 um finger that makes the
+reference 31/32 of a unit.
 
 =================  ============  ===============================  ==========================================
 Device             Model         Size                             Function
@@ -272,6 +276,8 @@ unit_error_pct     The unit's current against 103.23 uA, in %
 vcas_v             VCAS
 on_vds_v           Drain of the on switch less the common-source node
 idle_drain_v       Drain of the idle switch
+ibias_v            Level of the IBIAS pin
+sense_offset_mv    SENSE less REPCS, the amplifier's built-in offset
 vcas_pm_deg        Phase margin of the VCAS loop at its 0 dB crossing
 =================  ===========================================================
 
@@ -298,8 +304,9 @@ The two methods are compared in section 5.1.
 
 The power-up testbench (benches/bias_powerup.sp) has the same circuit. VDDH,
 VTT and IBIAS ramp from 0 in 100 ns while VDDL is 0, VDDL stays at 0 for
-4 us, then ramps in 100 ns, and the run ends at 7 us. The switch gates follow
-VDDL. It prints the figures below.
+4 us, then ramps in 100 ns, and the run ends at 7 us. The on switch's gate
+follows VDDL and the idle switch's gate is tied to VSS. It prints the figures
+below.
 
 =================  ===========================================================
 Figure             Definition
@@ -362,7 +369,8 @@ The figures in this section come from ``signoff run signoff/dac5.toml`` at
 commit 40dc83a, which ends with SIGNOFF OPEN because the rows of the dac5
 block stay on the pending list. Every row of the two cells is met there,
 at every corner on the extracted netlists, unless a paragraph names another
-run. The drawn checks are listed below.
+run. The drawn checks are listed below. The wiring capacitance is the sum of
+the capacitors in the cell's extracted netlist.
 
 ==========  ============  =====  ==========================  ==================
 Cell        DRC and PEX   LVS    Size                        Wiring capacitance
@@ -388,15 +396,17 @@ unit_error_pct    +0.105   -1.176   +1.170   within 2 %
 vcas_v            2.083    2.141    2.070
 on_vds_v          0.315    0.335    0.305    at least 0.15 V
 idle_drain_v      1.320    1.362    1.343    at most 1.50 V
-vcas_pm_deg       82.6     88.0     79.7     at least 60 deg
+vcas_pm_deg       82.6     87.9     79.7     at least 60 deg
 Crossing, MHz     32.1     23.8     37.3
 ================  =======  =======  =======  ===================
 
 Over the 40-run Monte Carlo at mos_tt, unit_error_pct lies from -1.70 % to
-+1.72 % (sigma 0.73 %) and idle_drain_v from 1.305 V to 1.334 V, both within
-their rows. About 0.51 % of the sigma is the unit's own (Primitives, section
-8.1), and the rest is the reference. A fresh draw of 40 seeds is a score and
-not the gate, and at this sigma one sample in about 170 would pass 2 %.
++1.72 % (sample standard deviation 0.725 %) and idle_drain_v from 1.305 V to
+1.334 V, both within their rows. About 0.51 % of the sigma is the unit's own
+(Primitives, section 8.1), and the rest is the reference. A fresh draw of 40
+seeds is a score and not the gate. A normal spread of 0.725 % about zero puts
+one sample in about 172 outside 2 %, and about the samples' mean of +0.09 %
+one in about 161.
 
 The same 40 samples were also run at mos_ss and mos_ff with ``signoff sim
 signoff/dac5.toml bias --corner mos_tt,mos_ss,mos_ff`` at commit 474b837
@@ -404,6 +414,40 @@ signoff/dac5.toml bias --corner mos_tt,mos_ss,mos_ff`` at commit 474b837
 to the spread, and unit_error_pct reaches -2.59 % at mos_ss and +3.07 % at
 mos_ff (9 of the 80 samples outside 2 %). No row judges mismatch at those
 corners, since the sign-off runs mismatch at the typical corner only.
+
+The two levels below were added to the bias testbench after that run, and
+come from ``signoff sim signoff/dac5.toml bias --corner
+mos_tt,mos_ss,mos_ff`` at commit b048feb on the extracted netlist. Its
+other figures at the three corners match the table above to the digits
+shown.
+
+================  =======  =======  =======  ==========================
+Figure            mos_tt   mos_ss   mos_ff   40 samples at mos_tt
+================  =======  =======  =======  ==========================
+ibias_v           1.212    1.261    1.151    1.209 to 1.218
+sense_offset_mv   60.2     71.6     53.2     53.4 to 76.2 (sigma 4.9)
+================  =======  =======  =======  ==========================
+
+The capacitor banks were measured by ``signoff sim signoff/dac5_hand.toml
+bias_caps --schematic --corner mos_tt,mos_ss,mos_ff`` at commit b048feb. The
+study (benches/bias_caps.sp) biases the cell as the bias testbench does and
+prints the model's gate capacitance (cgg) of each bank's devices at the
+operating point. It reads device names, so it runs on the schematic only.
+Its figures are listed below with a hand estimate from the oxide
+capacitance of the models (7.43 nm for sg13_hv_nmos and 6.95 nm for
+sg13_hv_pmos, 4.65 and 4.97 fF a um2) over the banks' 200 um2 a device.
+
+==========  ========  =======  =======  =======  ==========  =============
+Bank        Gate at   mos_tt   mos_ss   mos_ff   Oxide only  Unit
+==========  ========  =======  =======  =======  ==========  =============
+CVBN        VBN       1.574    1.493    1.663    1.86        pF
+CVCAS       VCAS      3.419    3.269    3.577    3.72        pF
+CCOMP       COMP      2.883    2.693    3.090    3.72        pF
+CFEED       FEEDG     3.416    3.269    3.572    3.98        pF
+==========  ========  =======  =======  =======  ==========  =============
+
+Each bank reads below its oxide capacitance, most of all CVBN at 0.90 V and
+CCOMP at 0.71 V, whose channels are only moderately inverted.
 
 The loop's phase margin by the second method (section 4.1), from ``signoff
 sim signoff/dac5_hand.toml bias_loop_hand`` at commit 40dc83a, is compared
@@ -478,6 +522,30 @@ iddl 1.5293 mA, and the 1 ps run 252.92 ps, 7.33 ps, 55.05 % and 1.5286 mA.
 The coarser step reads CLK to gate 0.2 ps slower and the crossing 0.53 %
 lower, so it errs towards failing the rows.
 
+The extraction of dac5_logic does not number the pieces of its nets the same
+way twice. The CI runs of ``.ci/run`` at commits fb4a1a1 and ae74406
+extracted the same layout into netlists with the same devices and the same
+total resistance and capacitance, listed in another order. Between the two,
+CLK to gate moved by up to 0.08 ps, skew by up to 0.11 ps (7.18 ps and
+7.07 ps at mos_ss), the crossing by up to 0.05 % and the VDDL current by
+less than 0.001 %. The table above can therefore differ from a fresh run in
+its last digit.
+
+The CLK pin's input capacitance was measured by ``signoff sim
+signoff/dac5_hand.toml clk_cap --corner mos_tt,mos_ss,mos_ff`` at commit
+b048feb on the extracted netlist. The study (benches/clk_cap.sp) holds the
+code at 0, drives CLK with 30 ps edges and divides the charge that each edge
+draws from the source within 500 ps by VDDL. A 100 fF capacitor on a second
+source of the same deck goes through the same measurement and reads 100.1 fF
+to 100.3 fF. The figures are listed below.
+
+=================  =======  =======  =======  ======
+Figure             mos_tt   mos_ss   mos_ff   Unit
+=================  =======  =======  =======  ======
+clk_cap_rise_ff    285.0    279.5    289.4    fF
+clk_cap_fall_ff    292.6    285.8    299.9    fF
+=================  =======  =======  =======  ======
+
 6 Not characterised
 ===================
 
@@ -488,8 +556,6 @@ The points below were not run.
 - The crossing corners (slow and cold, fast and hot with low supply,
   passives against transistors).
 - hv stress in the bias power-up testbench, and noise of VBN and VCAS.
-- The CLK pin's input capacitance on the final logic. On the design of
-  commit 76d9542 it was about 270 fF at mos_tt.
 - The enclosure check runs on each ringed cell with its ptap ring. The
   logic cell's ntap well ring is not checked by it, because the check takes
   one ring kind a cell and requires every device inside that ring.
