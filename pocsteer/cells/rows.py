@@ -582,9 +582,9 @@ class RowCell(Primitive):
                     if layer is not None and not cell.dbbox_per_layer(layer).empty():
                         shape = cell.dbbox_per_layer(layer).moved(origin_x, row_y[index] - box.bottom)
                         implant += shape
-                        kind = name
+                        implant_layer = name
             if not implant.empty():
-                canvas.box(kind, implant.left, implant.bottom, implant.right, implant.top)
+                canvas.box(implant_layer, implant.left, implant.bottom, implant.right, implant.top)
         for term in terminals:
             row = self.rows[term.row]
             y0 = row_y[term.row] + term.y
