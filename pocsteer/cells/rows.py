@@ -77,10 +77,12 @@ OXIDE_SPACE  = 1.00
 
 # An ntap region's NWell reaches past its taps by NW.e1, and a ptap inside
 # ThickGateOx keeps NW.f1 from it. Two wells of different nets need NW.b1 of
-# PWell between them.
-WELL_MARGIN   = 0.62
-WELL_TO_PTAP  = 0.80
-WELL_TO_WELL  = 2.00
+# PWell between them. The ptap row of a neighbouring region stands a further
+# PTAP_ROW_MARGIN off the NWell, 1.0 um in all against the 0.62 um of NW.f1.
+WELL_MARGIN     = 0.62
+WELL_TO_PTAP    = 0.80
+WELL_TO_WELL    = 2.00
+PTAP_ROW_MARGIN = 0.20
 
 # A finger above 20 um would put the middle of its diffusion more than LU.b/2
 # from the tap rows.
@@ -516,7 +518,7 @@ class RowCell(Primitive):
             if what == "tap":
                 if previous is not None and previous != which:
                     wells = [self.rows[regions[number][0]].well for number in (previous, which)]
-                    y += WELL_TO_WELL + 2 * WELL_MARGIN if all(wells) else WELL_MARGIN + WELL_TO_PTAP + 0.2
+                    y += WELL_TO_WELL + 2 * WELL_MARGIN if all(wells) else WELL_MARGIN + WELL_TO_PTAP + PTAP_ROW_MARGIN
                 if previous == which:
                     y += TAP_CLEAR
                 slot_y[slot] = (y, y + TAP_HEIGHT)
