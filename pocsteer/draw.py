@@ -19,6 +19,10 @@ CUTS = {
 RING_KINDS = ("ptap", "ntap")
 RING_CORNER = 0.30
 
+# Tap row height and space inside a guard ring, um
+TAP_HEIGHT = 0.62
+RING_SPACE = 0.60
+
 # Metal1 strip over a device's source or drain, and its Via1 side enclosure
 STRIP = 0.26
 STRIP_VIA_ENCLOSURE = (STRIP - kit.RULES["V1.a"]) / 2

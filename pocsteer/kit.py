@@ -122,6 +122,10 @@ LMIN = {"lv": 0.13, "hv": 0.45}
 # Narrowest finger that the kit's generators contact, um
 WMIN = 0.15
 
+# Widest finger between two tap rows, um. A wider one would put the middle of
+# its diffusion more than LU.b/2 from them.
+FINGER_MOST = RULES["LU.b"]
+
 # ---------------------------------------------------------------------------
 # Tool paths
 # ---------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import devices, kit
 from ..devices import DeviceError
-from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
+from ..draw import RING_SPACE, STRIP, STRIP_VIA_ENCLOSURE, TAP_HEIGHT, Canvas, width_for
 from ..prims.base import ParameterError, Primitive, check_gate_grid
 
 
@@ -65,12 +65,10 @@ TRACK_LEAST  = 0.60
 COLUMN_WIDTH = 0.40
 COLUMN_SPACE = 0.40
 COLUMN_STEP  = 0.10
-TAP_HEIGHT   = 0.62
 TAP_CLEAR    = 0.40
 DEVICE_CLEAR = 0.40
 SIDE_CLEAR   = 0.60
 RING_WIDTH   = 0.80
-RING_SPACE   = 0.60
 PIN_LENGTH   = 1.00
 TAP_CORNER   = 0.30
 OXIDE_SPACE  = 1.00
@@ -83,10 +81,6 @@ WELL_MARGIN     = 0.62
 WELL_TO_PTAP    = 0.80
 WELL_TO_WELL    = 2.00
 PTAP_ROW_MARGIN = 0.20
-
-# A finger above 20 um would put the middle of its diffusion more than LU.b/2
-# from the tap rows.
-FINGER_MOST = 20.0
 
 NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
@@ -142,9 +136,9 @@ def check_part(part):
     if part.l < kit.LMIN[flavour] - 1e-9:
         raise ParameterError(f"{name}: l {part.l} um is below the {flavour} minimum of {kit.LMIN[flavour]} um")
     finger = part.w / part.ng
-    if not kit.WMIN - 1e-9 <= finger <= FINGER_MOST + 1e-9:
+    if not kit.WMIN - 1e-9 <= finger <= kit.FINGER_MOST + 1e-9:
         raise ParameterError(f"{name}: w {part.w} um over {part.ng} fingers gives {finger:.3f} um a finger, "
-                             f"it must be {kit.WMIN} to {FINGER_MOST} um a finger")
+                             f"it must be {kit.WMIN} to {kit.FINGER_MOST} um a finger")
     try:
         check_gate_grid("w", "a finger", finger)
         check_gate_grid("l", "a gate length", part.l)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import devices, kit, placement
-from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
+from ..draw import RING_SPACE, STRIP, STRIP_VIA_ENCLOSURE, TAP_HEIGHT, Canvas, width_for
 from .base import Primitive, ParameterError, cell_name, check_finger, check_length, choice, current, length, ratio
 from .ring import Ring
 
@@ -25,18 +25,14 @@ OUTPUT, INPUT = 0, 1
 FINGER_GAP = 0.60
 LINE_WIDTH = 0.40
 LINE_SPACE = 0.40
-TAP_HEIGHT = 0.62
 TAP_CLEAR = 0.40
 DEVICE_CLEAR = 0.40
 BUS_WIDTH = 0.80
 BUS_SPACE = 0.60
-RING_SPACE = 0.60
 
 # Magic's gate pad on a thick-oxide finger under 0.24 um cannot grow to the
-# Metal1 minimum area clear of its neighbours. A finger above 20 um would put
-# the middle of its diffusion more than LU.b/2 from the tap rows.
+# Metal1 minimum area clear of its neighbours.
 FINGER_LEAST = 0.24
-FINGER_MOST = 20.0
 
 
 @dataclass(frozen=True)
@@ -48,9 +44,9 @@ class CascodeMirror(Primitive):
     cells = {"cm1": {}, "cm1p": {"ratio": (1, 1), "flavour": "pmos_hv", "w": 4.0}}
 
     ratio: tuple = ratio((32, 31), 1, 64, "output units to input units")
-    w: float = length(1.5, FINGER_LEAST, FINGER_MOST, "width of a mirror unit")
+    w: float = length(1.5, FINGER_LEAST, kit.FINGER_MOST, "width of a mirror unit")
     l: float = length(2.0, kit.LMIN["hv"], 20.0, "length of a mirror unit")
-    cascode_w: float = length(10.0, FINGER_LEAST, FINGER_MOST, "width of a cascode unit")
+    cascode_w: float = length(10.0, FINGER_LEAST, kit.FINGER_MOST, "width of a cascode unit")
     cascode_l: float = length(0.45, kit.LMIN["hv"], 20.0, "length of a cascode unit")
     flavour: str = choice("nmos_hv", FLAVOURS, "device flavour")
     name: str = cell_name("cell name, cm1 by default")
@@ -61,9 +57,9 @@ class CascodeMirror(Primitive):
         super().__post_init__()
         check_length("l", self.l, "hv")
         check_length("cascode_l", self.cascode_l, "hv")
-        check_finger(self.w, 1, FINGER_LEAST, FINGER_MOST)
+        check_finger(self.w, 1, FINGER_LEAST, kit.FINGER_MOST)
         try:
-            check_finger(self.cascode_w, 1, FINGER_LEAST, FINGER_MOST)
+            check_finger(self.cascode_w, 1, FINGER_LEAST, kit.FINGER_MOST)
         except ParameterError as error:
             raise ParameterError(f"cascode_{error}") from None
         if self.name is None:

@@ -8,7 +8,7 @@ from math import ceil
 import klayout.db as db
 
 from .. import devices, kit
-from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
+from ..draw import RING_SPACE, STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
 from .base import Primitive, ParameterError, cell_name, check_finger, check_length, choice, count, current, length
 from .ring import Ring
 
@@ -21,7 +21,6 @@ FLAVOURS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
 FINGER_GAP = 0.60
 LINE_SPACE = 0.40
 LINE_LEAST = 0.40
-RING_SPACE = 0.60
 
 # The ring is the pair's only tap, so a finger wider than this leaves
 # diffusion more than LU.b from it.

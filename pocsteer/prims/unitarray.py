@@ -8,7 +8,7 @@ from functools import cached_property
 import klayout.db as db
 
 from .. import devices, kit, placement
-from ..draw import STRIP, STRIP_VIA_ENCLOSURE, Canvas, width_for
+from ..draw import STRIP, STRIP_VIA_ENCLOSURE, TAP_HEIGHT, Canvas, width_for
 from .base import (Primitive, ParameterError, cell_name, check_finger, check_gate_grid, choice, count, counts,
                    current, length, show)
 from .ring import Ring
@@ -20,7 +20,6 @@ UNITS_MOST = 127
 # Site geometry, um
 # ---------------------------------------------------------------------------
 
-TAP_HEIGHT = 0.62
 TAP_GAP = 0.30
 COLUMN_GAP = 1.00
 GATE_BAR_TOP = 0.32
