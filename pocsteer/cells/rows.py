@@ -219,6 +219,37 @@ class Terminal:
     share: float
 
 
+@dataclass
+class Drawing:
+    """The layout state that the steps of RowCell.draw fill in turn, in um."""
+
+    layout: db.Layout
+    top: db.Cell
+    canvas: Canvas
+    regions: list
+    width: float = 0.0
+    placed: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
+    slots: list = field(default_factory=list)
+    row_slots: dict = field(default_factory=dict)
+    tap_slots: dict = field(default_factory=dict)
+    channel_terms: dict = field(default_factory=dict)
+    columns: dict = field(default_factory=dict)
+    pinned: set = field(default_factory=set)
+    left_tap: float = 0.0
+    right_tap: float = 0.0
+    has_well: bool = False
+    ring_inner: tuple = ()
+    half_of: dict = field(default_factory=dict)
+    channels: dict = field(default_factory=dict)
+    track_width: dict = field(default_factory=dict)
+    packed: dict = field(default_factory=dict)
+    slot_y: dict = field(default_factory=dict)
+    track_y: dict = field(default_factory=dict)
+    row_y: dict = field(default_factory=dict)
+    ring_outer: tuple = ()
+
+
 @dataclass(frozen=True)
 class RowCell(Primitive):
     """A cell drawn as rows of parts, bottom to top, with its own taps and wiring.
@@ -340,30 +371,49 @@ class RowCell(Primitive):
 
     def draw(self, layout):
         top = layout.create_cell(self.name)
-        canvas = Canvas(layout, top)
-        regions = self.regions()
-        region_of = {row: number for number, (first, last) in enumerate(regions)
-                     for row in range(first, last + 1)}
+        drawing = Drawing(layout, top, Canvas(layout, top), self.regions())
+        self._place_parts(drawing)
+        self._order_slots(drawing)
+        self._choose_columns(drawing)
+        self._place_columns(drawing)
+        self._size_strips(drawing)
+        self._pack_tracks(drawing)
+        self._stack_heights(drawing)
 
-        # Devices, placed left to right from x = 0 or centred
+        self._draw_taps(drawing)
+        self._draw_devices(drawing)
+        self._draw_wiring(drawing)
+        self._draw_columns(drawing)
+        self._draw_labels(drawing)
+        self._draw_ring(drawing)
+        self._draw_thick_oxide(drawing)
+
+        self.wires.clear()
+        self.wires.extend(drawing.canvas.wires)
+        return top
+
+    # -----------------------------------------------------------------------
+    # Layout plan
+    # -----------------------------------------------------------------------
+
+    def _place_parts(self, drawing):
+        """Devices, placed left to right from x = 0 or centred."""
         made = {}
         for row in self.rows:
             for part in row.parts:
                 key = (part.model, part.w, part.l, getattr(part, "ng", 1))
                 if key not in made:
-                    made[key] = self._device(layout, part)
+                    made[key] = self._device(drawing.layout, part)
         device_of = {part.name: made[(part.model, part.w, part.l, getattr(part, "ng", 1))]
                      for row in self.rows for part in row.parts}
         spans = [sum(device_of[part.name][1].width() for part in row.parts)
                  + (len(row.parts) - 1) * max(PART_GAP, row.gap) for row in self.rows]
-        width = kit.snap(max(spans))
+        drawing.width = kit.snap(max(spans))
 
-        placed = []
-        terminals = []
         for index, row in enumerate(self.rows):
             x = 0.0
             if (row.align or self.align) == "centre":
-                x = kit.snap((width - spans[index]) / 2)
+                x = kit.snap((drawing.width - spans[index]) / 2)
             items = []
             for part in row.parts:
                 cell, box, pins = device_of[part.name]
@@ -371,42 +421,49 @@ class RowCell(Primitive):
                 items.append((part, cell, origin_x, box))
                 for pin, px, py, up, strip, share in pins:
                     net = nets_of(part)[pin]
-                    terminals.append(Terminal(net, origin_x + px, py - box.bottom, up, strip, index, part.name,
-                                              share))
+                    drawing.terminals.append(Terminal(net, origin_x + px, py - box.bottom, up, strip, index,
+                                                      part.name, share))
                 x += box.width() + max(PART_GAP, row.gap)
-            placed.append(items)
+            drawing.placed.append(items)
 
-        # Slots bottom to top: a tap row, then a channel below and above each
-        # row, with the tap rows shared inside a region.
-        slots = []
-        row_slots = {}
-        for number, (first, last) in enumerate(regions):
+    def _order_slots(self, drawing):
+        """Slots bottom to top.
+
+        A region starts with a tap row, and each of its rows adds a channel
+        below and one above it, then the tap row that it shares with the next.
+        """
+        slots, row_slots = drawing.slots, drawing.row_slots
+        for number, (first, last) in enumerate(drawing.regions):
             slots.append(("tap", number))
             for index in range(first, last + 1):
                 row_slots[index] = (len(slots) - 1, len(slots), len(slots) + 1, len(slots) + 2)
                 slots += [("below", index), ("above", index), ("tap", number)]
-        tap_slots = {number: [slot for slot, item in enumerate(slots) if item == ("tap", number)]
-                     for number in range(len(regions))}
+        drawing.tap_slots = {number: [slot for slot, item in enumerate(slots) if item == ("tap", number)]
+                             for number in range(len(drawing.regions))}
 
         # Where each terminal lands
-        channel_terms = {}
-        for term in terminals:
+        for term in drawing.terminals:
             row = self.rows[term.row]
             if term.net == self.rail(row):
                 continue
             slot = row_slots[term.row][2 if term.up else 1]
-            channel_terms.setdefault((term.net, slot), []).append(term)
+            drawing.channel_terms.setdefault((term.net, slot), []).append(term)
 
-        # Nets that need a Metal3 column, and what it joins. Rail regions
-        # are joined by one tap each, except ptap regions, which the ring
-        # already joins.
+    def _choose_columns(self, drawing):
+        """Nets that need a Metal3 column, and what it joins.
+
+        Rail regions are joined by one tap each, except ptap regions, which
+        the ring already joins.
+        """
+        regions, slots, tap_slots = drawing.regions, drawing.slots, drawing.tap_slots
+        channel_terms = drawing.channel_terms
         rails = {}
         for number, (first, _) in enumerate(regions):
             rails.setdefault(self.rail(self.rows[first]), []).append(number)
         nets = sorted({net for net, _ in channel_terms} | set(self.ports) | set(rails))
         on_ring = {self.ground} if self.ring else set()
-        pinned = set(self.ports) - on_ring
-        columns = {}
+        pinned = drawing.pinned = set(self.ports) - on_ring
+        columns = drawing.columns
         for net in nets:
             slots_used = sorted(slot for name, slot in channel_terms if name == net)
             taps = []
@@ -434,23 +491,27 @@ class RowCell(Primitive):
                 elif edge == "bottom":
                     low = -1
             xs = [term.x for slot in slots_used for term in channel_terms[(net, slot)]]
-            desired = sum(xs) / len(xs) if xs else width / 2
+            desired = sum(xs) / len(xs) if xs else drawing.width / 2
             columns[net] = dict(slots=slots_used, taps=sorted(set(taps)), span=(low, high), desired=desired,
                                 width=width_for(self.current(net), "Metal3", COLUMN_WIDTH), x=None)
 
         # A cell of few narrow parts is widened until its columns fit side by
         # side.
         crowd = sum(column["width"] + COLUMN_SPACE for column in columns.values())
-        width = max(width, kit.snap(crowd - COLUMN_SPACE - 2 * (SIDE_CLEAR + TAP_HEIGHT)))
+        drawing.width = max(drawing.width, kit.snap(crowd - COLUMN_SPACE - 2 * (SIDE_CLEAR + TAP_HEIGHT)))
 
-        # Column places, longest first, each as near its terminals as is free.
-        # A column may run over the side taps, since it meets them only on
-        # Metal3.
-        left_tap = -SIDE_CLEAR - TAP_HEIGHT
-        right_tap = width + SIDE_CLEAR + TAP_HEIGHT
-        has_well = any(row.well for row in self.rows)
-        margin = WELL_MARGIN + WELL_TO_PTAP if has_well else 0.0
-        ring_inner = (left_tap - margin - RING_SPACE, right_tap + margin + RING_SPACE)
+    def _place_columns(self, drawing):
+        """Column places, longest first, each as near its terminals as is free.
+
+        A column may run over the side taps, since it meets them only on
+        Metal3.
+        """
+        columns = drawing.columns
+        left_tap = drawing.left_tap = -SIDE_CLEAR - TAP_HEIGHT
+        right_tap = drawing.right_tap = drawing.width + SIDE_CLEAR + TAP_HEIGHT
+        drawing.has_well = any(row.well for row in self.rows)
+        margin = WELL_MARGIN + WELL_TO_PTAP if drawing.has_well else 0.0
+        drawing.ring_inner = (left_tap - margin - RING_SPACE, right_tap + margin + RING_SPACE)
         for net in sorted(columns, key=lambda net: (columns[net]["span"][0] - columns[net]["span"][1], net)):
             column = columns[net]
             half = column["width"] / 2
@@ -468,8 +529,9 @@ class RowCell(Primitive):
             else:
                 raise ParameterError(f"{net}: no free column for its Metal3 line across the cell")
 
-        # Metal1 strips, widened for their share of the net's current
-        half_of = {}
+    def _size_strips(self, drawing):
+        """Metal1 strips, widened for their share of the net's current."""
+        terminals, half_of = drawing.terminals, drawing.half_of
         for term in terminals:
             share = self.current(term.net) * term.share if term.net != self.rail(self.rows[term.row]) else 0.0
             half_of[id(term)] = max(STRIP, width_for(share, "Metal1", STRIP)) / 2
@@ -485,9 +547,9 @@ class RowCell(Primitive):
                                      f"{term.net} strip needs {2 * half:.2f} um of Metal1, more than the strips' "
                                      "pitch leaves; use a longer gate or more fingers")
 
-        # Tracks in each channel
-        channels = {}
-        for (net, slot), terms in channel_terms.items():
+    def _pack_tracks(self, drawing):
+        columns, half_of, channels = drawing.columns, drawing.half_of, drawing.channels
+        for (net, slot), terms in drawing.channel_terms.items():
             x1 = min(term.x - half_of[id(term)] for term in terms)
             x2 = max(term.x + half_of[id(term)] for term in terms)
             if net in columns:
@@ -497,18 +559,16 @@ class RowCell(Primitive):
                 grow = (TRACK_LEAST - (x2 - x1)) / 2
                 x1, x2 = x1 - grow, x2 + grow
             channels.setdefault(slot, {})[net] = (kit.snap(x1), kit.snap(x2))
-        packed = {slot: pack(spans) for slot, spans in channels.items()}
-        track_width = {net: width_for(self.current(net), "Metal2", TRACK_WIDTH)
-                       for net in {net for net, _ in channel_terms}}
+        drawing.packed = {slot: pack(spans) for slot, spans in channels.items()}
+        drawing.track_width = {net: width_for(self.current(net), "Metal2", TRACK_WIDTH)
+                               for net in {net for net, _ in drawing.channel_terms}}
 
-        # Heights, bottom to top
-
-        slot_y = {}
-        track_y = {}
-        row_y = {}
+    def _stack_heights(self, drawing):
+        """Heights, bottom to top, and the ring's outline round them."""
+        regions, slot_y, track_y, row_y = drawing.regions, drawing.slot_y, drawing.track_y, drawing.row_y
         y = 0.0
         previous = None
-        for slot, (what, which) in enumerate(slots):
+        for slot, (what, which) in enumerate(drawing.slots):
             if what == "tap":
                 if previous is not None and previous != which:
                     wells = [self.rows[regions[number][0]].well for number in (previous, which)]
@@ -522,23 +582,39 @@ class RowCell(Primitive):
             if what == "below":
                 y += TAP_CLEAR
             base = y
-            for track in packed.get(slot, []):
-                size = max(track_width[net] for net in track)
+            for track in drawing.packed.get(slot, []):
+                size = max(drawing.track_width[net] for net in track)
                 for net in track:
                     track_y[(net, slot)] = (y, y + size)
                 y += size + TRACK_SPACE
-            if packed.get(slot):
+            if drawing.packed.get(slot):
                 y -= TRACK_SPACE
             slot_y[slot] = (base, y)
             if what == "below":
                 y += DEVICE_CLEAR
                 row_y[which] = y
-                y += max(box.height() for _, _, _, box in placed[which])
+                y += max(box.height() for _, _, _, box in drawing.placed[which])
                 y += DEVICE_CLEAR
             y = kit.snap(y)
 
-        # Taps: rows across the region and a column at each side
-        for number, (first, last) in enumerate(regions):
+        ring_inner = drawing.ring_inner
+        ring_outer = (ring_inner[0] - RING_WIDTH, -RING_SPACE - RING_WIDTH,
+                      ring_inner[1] + RING_WIDTH, y + RING_SPACE + RING_WIDTH)
+        if drawing.has_well and self.rows[0].well:
+            ring_outer = (ring_outer[0], ring_outer[1] - WELL_MARGIN - WELL_TO_PTAP, ring_outer[2], ring_outer[3])
+        if drawing.has_well and self.rows[-1].well:
+            ring_outer = (ring_outer[0], ring_outer[1], ring_outer[2], ring_outer[3] + WELL_MARGIN + WELL_TO_PTAP)
+        drawing.ring_outer = ring_outer
+
+    # -----------------------------------------------------------------------
+    # Layout shapes
+    # -----------------------------------------------------------------------
+
+    def _draw_taps(self, drawing):
+        """Taps: rows across the region and a column at each side."""
+        canvas, slot_y, tap_slots = drawing.canvas, drawing.slot_y, drawing.tap_slots
+        left_tap, right_tap, ring_inner = drawing.left_tap, drawing.right_tap, drawing.ring_inner
+        for number, (first, last) in enumerate(drawing.regions):
             kind = "ntap" if self.rows[first].well else "ptap"
             low = slot_y[tap_slots[number][0]][0]
             high = slot_y[tap_slots[number][-1]][1]
@@ -560,15 +636,19 @@ class RowCell(Primitive):
                 canvas.box("NWell", left_tap - WELL_MARGIN, low - WELL_MARGIN,
                            right_tap + WELL_MARGIN, high + WELL_MARGIN)
 
-        # Devices and their terminals
-        for index, items in enumerate(placed):
+    def _draw_devices(self, drawing):
+        """Device instances and one implant across each row.
+
+        The implant is drawn whole because a row's parts stand closer than the
+        implant's own spacing.
+        """
+        layout, top, canvas, row_y = drawing.layout, drawing.top, drawing.canvas, drawing.row_y
+        for index, items in enumerate(drawing.placed):
             for part, cell, origin_x, box in items:
                 top.insert(db.CellInstArray(cell.cell_index(),
                                             db.Trans(canvas.dbu(origin_x), canvas.dbu(row_y[index] - box.bottom))))
 
-        # One implant across each row, since its parts stand closer than
-        # the implant's own spacing
-        for index, items in enumerate(placed):
+        for index, items in enumerate(drawing.placed):
             implant = db.DBox()
             for part, cell, origin_x, box in items:
                 if isinstance(part, Res):
@@ -581,9 +661,13 @@ class RowCell(Primitive):
                         implant_layer = name
             if not implant.empty():
                 canvas.box(implant_layer, implant.left, implant.bottom, implant.right, implant.top)
-        for term in terminals:
+
+    def _draw_wiring(self, drawing):
+        """Terminals to their tap rows or tracks, then the tracks."""
+        canvas, slot_y, track_y, row_slots = drawing.canvas, drawing.slot_y, drawing.track_y, drawing.row_slots
+        for term in drawing.terminals:
             row = self.rows[term.row]
-            y0 = row_y[term.row] + term.y
+            y0 = drawing.row_y[term.row] + term.y
             below, above = row_slots[term.row][0], row_slots[term.row][3]
             if term.net == self.rail(row):
                 tap = slot_y[above if term.up else below]
@@ -592,25 +676,20 @@ class RowCell(Primitive):
             slot = row_slots[term.row][2 if term.up else 1]
             y1, y2 = track_y[(term.net, slot)]
             share = self.current(term.net) * term.share
-            half = half_of[id(term)]
+            half = drawing.half_of[id(term)]
             end = y2 if term.up else y1
             canvas.wire("Metal1", term.x - half, y0, term.x + half, end, term.net, share)
             canvas.vias("Via1", term.x - STRIP / 2, y1, term.x + STRIP / 2, y2, enclosure=STRIP_VIA_ENCLOSURE)
 
-        # Tracks
         for (net, slot), (y1, y2) in track_y.items():
-            x1, x2 = channels[slot][net]
+            x1, x2 = drawing.channels[slot][net]
             canvas.wire("Metal2", x1, y1, x2, y2, net, self.current(net))
 
-        # Columns, their vias and pins
-        ring_outer = (ring_inner[0] - RING_WIDTH, -RING_SPACE - RING_WIDTH,
-                      ring_inner[1] + RING_WIDTH, y + RING_SPACE + RING_WIDTH)
-        if has_well and self.rows[0].well:
-            ring_outer = (ring_outer[0], ring_outer[1] - WELL_MARGIN - WELL_TO_PTAP, ring_outer[2], ring_outer[3])
-        if has_well and self.rows[-1].well:
-            ring_outer = (ring_outer[0], ring_outer[1], ring_outer[2], ring_outer[3] + WELL_MARGIN + WELL_TO_PTAP)
+    def _draw_columns(self, drawing):
+        """Metal3 columns, their vias and the pins at their ends."""
+        canvas, slot_y, track_y, ring_outer = drawing.canvas, drawing.slot_y, drawing.track_y, drawing.ring_outer
         stubs = []
-        for net, column in sorted(columns.items()):
+        for net, column in sorted(drawing.columns.items()):
             x, half = column["x"], column["width"] / 2
             ends = []
             for slot in column["slots"]:
@@ -625,63 +704,64 @@ class RowCell(Primitive):
                 ends += [y1, y2]
             low, high = min(ends), max(ends)
             edge = self.pins.get(net, "top")
-            if net in pinned:
+            if net in drawing.pinned:
                 if edge == "top":
                     high = ring_outer[3]
                 elif edge == "bottom":
                     low = ring_outer[1]
             canvas.wire("Metal3", x - half, low, x + half, high, net, self.current(net))
-            if net not in pinned:
+            if net not in drawing.pinned:
                 continue
             if edge == "top":
                 canvas.pin("Metal3", net, x - half, high - PIN_LENGTH, x + half, high)
             elif edge == "bottom":
                 canvas.pin("Metal3", net, x - half, low, x + half, low + PIN_LENGTH)
             else:
-                stubs.append(self._stub(canvas, net, edge, x, half, column, track_y, slot_y, ring_outer, stubs))
+                stubs.append(self._stub(drawing, net, edge, x, half, column, stubs))
 
-        # Inner net labels, text only so that no port is made
+    def _draw_labels(self, drawing):
+        """Inner net labels, text only so that no port is made."""
         for net in self.labels:
-            places = sorted((y1, slot) for (name, slot), (y1, _) in track_y.items() if name == net)
+            places = sorted((y1, slot) for (name, slot), (y1, _) in drawing.track_y.items() if name == net)
             if places:
                 slot = places[0][1]
-                x1, x2 = channels[slot][net]
-                y1, y2 = track_y[(net, slot)]
-                self._label(canvas, "Metal2", net, (x1 + x2) / 2, (y1 + y2) / 2)
+                x1, x2 = drawing.channels[slot][net]
+                y1, y2 = drawing.track_y[(net, slot)]
+                self._label(drawing.canvas, "Metal2", net, (x1 + x2) / 2, (y1 + y2) / 2)
                 continue
-            number = next(number for number, (first, _) in enumerate(regions) if self.rail(self.rows[first]) == net)
-            y1, y2 = slot_y[tap_slots[number][0]]
-            self._label(canvas, "Metal1", net, width / 2, (y1 + y2) / 2)
+            number = next(number for number, (first, _) in enumerate(drawing.regions)
+                          if self.rail(self.rows[first]) == net)
+            y1, y2 = drawing.slot_y[drawing.tap_slots[number][0]]
+            self._label(drawing.canvas, "Metal1", net, drawing.width / 2, (y1 + y2) / 2)
 
-        # Ring, substrate pin and thick oxide
-        if self.ring:
-            outer = db.DBox(*ring_outer)
-            canvas.ring(outer, RING_WIDTH, "ptap")
-            if self.ground in self.ports:
-                edge = self.pins.get(self.ground, "bottom")
-                sides = {"bottom": (outer.left, outer.bottom, outer.right, outer.bottom + RING_WIDTH),
-                         "top": (outer.left, outer.top - RING_WIDTH, outer.right, outer.top),
-                         "left": (outer.left, outer.bottom, outer.left + RING_WIDTH, outer.top),
-                         "right": (outer.right - RING_WIDTH, outer.bottom, outer.right, outer.top)}
-                canvas.pin("Metal1", self.ground, *sides[edge])
+    def _draw_ring(self, drawing):
+        """Ring and substrate pin."""
+        if not self.ring:
+            return
+        outer = db.DBox(*drawing.ring_outer)
+        drawing.canvas.ring(outer, RING_WIDTH, "ptap")
+        if self.ground in self.ports:
+            edge = self.pins.get(self.ground, "bottom")
+            sides = {"bottom": (outer.left, outer.bottom, outer.right, outer.bottom + RING_WIDTH),
+                     "top": (outer.left, outer.top - RING_WIDTH, outer.right, outer.top),
+                     "left": (outer.left, outer.bottom, outer.left + RING_WIDTH, outer.top),
+                     "right": (outer.right - RING_WIDTH, outer.bottom, outer.right, outer.top)}
+            drawing.canvas.pin("Metal1", self.ground, *sides[edge])
 
-        # Thick-oxide bands closer than TGO.e are joined across the gap
+    def _draw_thick_oxide(self, drawing):
+        """Thick-oxide bands, joined across a gap closer than TGO.e."""
         bands = []
         for index, row in enumerate(self.rows):
             if oxide_of(row.parts[0]) != "hv":
                 continue
-            below, above = row_slots[index][0], row_slots[index][3]
-            low, high = slot_y[below][0], slot_y[above][1]
+            below, above = drawing.row_slots[index][0], drawing.row_slots[index][3]
+            low, high = drawing.slot_y[below][0], drawing.slot_y[above][1]
             if bands and low - bands[-1][1] < OXIDE_SPACE + 2 * kit.MARGINS["TGO.c"]:
                 bands[-1][1] = high
             else:
                 bands.append([low, high])
         for low, high in bands:
-            canvas.thick_oxide(db.DBox(ring_outer[0], low, ring_outer[2], high))
-
-        self.wires.clear()
-        self.wires.extend(canvas.wires)
-        return top
+            drawing.canvas.thick_oxide(db.DBox(drawing.ring_outer[0], low, drawing.ring_outer[2], high))
 
     def _device(self, layout, part):
         """The device cell, its box and its terminals as (pin, x, y, up, strip, share).
@@ -733,10 +813,12 @@ class RowCell(Primitive):
             canvas.contacts(contacts[0], y1, contacts[1], y2)
         canvas.box("Metal1", x1, y1, x2, y2)
 
-    def _stub(self, canvas, net, edge, x, half, column, track_y, slot_y, ring_outer, stubs):
+    def _stub(self, drawing, net, edge, x, half, column, stubs):
         """A Metal4 line from a side pin's column to its edge, clear of the other stubs."""
-        places = [track_y[(net, slot)] for slot in column["slots"]] + [slot_y[slot] for slot in column["taps"]]
-        edge_x = ring_outer[0] if edge == "left" else ring_outer[2]
+        canvas = drawing.canvas
+        places = ([drawing.track_y[(net, slot)] for slot in column["slots"]]
+                  + [drawing.slot_y[slot] for slot in column["taps"]])
+        edge_x = drawing.ring_outer[0] if edge == "left" else drawing.ring_outer[2]
         x1, x2 = sorted((edge_x, x + (half if edge == "left" else -half)))
         for y1, y2 in places:
             if all(other[1] + COLUMN_SPACE <= y1 or other[0] >= y2 + COLUMN_SPACE
