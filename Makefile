@@ -3,7 +3,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
-BLOCK   ?= prims
+BLOCK   ?= dac5
 CORNER  ?=
 JOBS    ?= $(shell nproc)
 OUT     ?= build/$(BLOCK)

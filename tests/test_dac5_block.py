@@ -146,7 +146,7 @@ def test_command_exit_status_in_a_process(tmp_path):
 
 def test_views_of_the_block_and_its_cells(written):
     names = {path.name for path in written.iterdir()}
-    assert names == {"dac5.spice"} | {f"{cell}.{view}" for cell in CELLS for view in ("sch", "sym")}
+    assert names == {"dac5.gds", "dac5.spice"} | {f"{cell}.{view}" for cell in CELLS for view in ("sch", "sym")}
     assert not list(written.parent.glob(".dac5.*"))
 
 
@@ -183,8 +183,10 @@ def test_load_bodies_are_tied_to_vss(written):
     assert resistors and all(words[3] == "VSS" for words in resistors)
 
 
-def test_block_writes_no_layout_yet(written):
-    assert not (written / "dac5.gds").exists()
+def test_block_writes_its_layout(written):
+    layout = db.Layout()
+    layout.read(str(written / "dac5.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["dac5"]
 
 
 # ---------------------------------------------------------------------------

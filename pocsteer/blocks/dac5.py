@@ -54,6 +54,7 @@ class Dac5(Primitive):
     array: UnitArray = array_field("unit array, regrouped into the segments; 31 units of 48 um / 2 um "
                                    "in 8 fingers by default")
     name: str = cell_name("cell name, dac5 by default")
+    wires: list = field(default_factory=list, init=False, compare=False, repr=False)
 
     def __post_init__(self):
         super().__post_init__()
@@ -130,8 +131,14 @@ class Dac5(Primitive):
     # Views
     # -----------------------------------------------------------------------
 
-    def layout(self):
-        return None, None
+    def draw(self, layout):
+        from .dac5_layout import Floorplan
+
+        floorplan = Floorplan(self, layout)
+        top = floorplan.draw()
+        self.wires.clear()
+        self.wires.extend(floorplan.canvas.wires)
+        return top
 
     def schematic(self, sheet):
         parts = {name: part.sheet() for name, part in self.parts.items()}

@@ -40,13 +40,15 @@ def logic():
     from .rows import RowCell
 
     # Data and clock enter from below, and each switch gate leaves on the top
-    # edge above its own path, towards the switch pairs.
+    # edge above its own path, towards the switch pairs. The slave outputs
+    # are labelled for the benches' initial conditions.
     inputs = ["D4", "D3", "D2", "D1", "D0", "CLK"]
     outputs = [port for port in dac5_logic.PORTS if port.startswith("G")]
     return RowCell(name="dac5_logic", ports=dac5_logic.PORTS, rows=dac5_logic.rows(), ring="ptap",
                    pins={**{port: "bottom" for port in inputs}, **{port: "top" for port in outputs},
                          "VDDL": "top"},
-                   directions={**{port: "in" for port in inputs}, **{port: "out" for port in outputs}})
+                   directions={**{port: "in" for port in inputs}, **{port: "out" for port in outputs}},
+                   labels=dac5_logic.SLAVES)
 
 
 def cascode(current_ma=3.52):

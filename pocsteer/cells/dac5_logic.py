@@ -15,6 +15,9 @@ PORTS = ["D4", "D3", "D2", "D1", "D0", "CLK",
          "GN4", "GP4", "GN5", "GP5", "GN6", "GP6",
          "VDDL", "VSS"]
 
+# Slave outputs, labelled for the benches' initial conditions
+SLAVES = tuple(f"{net}{path}" for net in ("Q", "QB") for path in range(1, 7))
+
 # ---------------------------------------------------------------------------
 # Paths
 # ---------------------------------------------------------------------------
