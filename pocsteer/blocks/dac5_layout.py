@@ -204,12 +204,12 @@ class Floorplan:
         # Channel of the keep-alive, VCAS and VBN risers, then the bias with
         # its VBN pin level with the array's gate port
         self.channel = {net: casn.box.right + SPACE + index * (BIAS_WIRE + SPACE)
-                        for index, net in enumerate(("KA2", "KA1", "VCAS", "VBN"))}
+                        for index, net in enumerate(("VCAS", "VBN", "KA2", "KA1"))}
         bias = self.cells["dac5_bias"]
         probe = Placed(bias, db.DTrans.R0, 0.0, 0.0, "")
         rise = probe.pin("VBN", "Metal4").center().y - probe.box.bottom
         gate = self.array.pin("G", "Metal3")
-        self.bias = Placed(bias, db.DTrans.R0, self.channel["VBN"] + BIAS_WIRE + CELL_SPACE,
+        self.bias = Placed(bias, db.DTrans.R0, self.channel["KA1"] + BIAS_WIRE + CELL_SPACE,
                            gate.center().y - rise, "xbias")
 
     # -----------------------------------------------------------------------
@@ -312,22 +312,25 @@ class Floorplan:
     # -----------------------------------------------------------------------
 
     def _draw_bias_wires(self):
+        # Each net rises on Metal5 in the channel and crosses both cascodes on
+        # Metal5, with a via stack down to each cascode's own pin.
         half = BIAS_WIRE / 2
-        levels = {"VBN": self.cascodes["N"].pin("VBN", "Metal4"), "VCAS": self.cascodes["N"].pin("G", "Metal4")}
-        far = {"VBN": self.cascodes["P"].pin("VBN", "Metal4"), "VCAS": self.cascodes["P"].pin("G", "Metal4")}
-        for net in ("VBN", "VCAS"):
+        pins = {"VBN": "VBN", "VCAS": "G"}
+        for net, name in pins.items():
             pin = self.bias.pin(net, "Metal4")
             x = self.channel[net]
             y = pin.center().y
             self.canvas.box("Metal4", x, y - half, pin.right, y + half)
-
-            # Riser to the cascode gates and a line across both
-            level = levels[net]
-            self.canvas.box("Metal5", x, y - half, x + BIAS_WIRE, level.top)
             self._via("Via4", x, y - half, x + BIAS_WIRE, y + half)
-            self._via("Via4", x, level.bottom, x + BIAS_WIRE, level.top)
-            self.canvas.box("Metal4", far[net].left, level.bottom, x + BIAS_WIRE, level.top)
-            self._label("Metal4", net, x + half, level.center().y)
+
+            level = self.cascodes["N"].pin(name, "Metal4")
+            far = self.cascodes["P"].pin(name, "Metal4")
+            self.canvas.box("Metal5", x, y - half, x + BIAS_WIRE, level.top)
+            self.canvas.box("Metal5", min(far.left, level.left), level.bottom, x + BIAS_WIRE, level.top)
+            for leg in ("P", "N"):
+                stub = self.cascodes[leg].pin(name, "Metal4")
+                self._via("Via4", stub.left, stub.bottom, stub.right, stub.top)
+            self._label("Metal5", net, x + half, level.center().y)
 
         # VBN on to the array's gate port
         pin = self.bias.pin("VBN", "Metal4")
