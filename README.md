@@ -12,13 +12,13 @@ ring, with the guard-ring enclosure check. dac5's own cells follow: its bias
 logic (decoder, flip-flops, switch drivers and clock tree), drawn as rows of
 kit devices by `pocsteer.cells`, the four segment switch pairs, the output
 cascode and the ringed loads. The dac5 block (`pocsteer.blocks`) places them
-in its schematic and is signed off on that schematic until its layout exists.
-The LDO follows. Open items stand in `signoff/pending`.
+in its schematic and in its layout, and is signed off on its extracted
+netlist. The LDO follows. Open items stand in `signoff/pending`.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. The first builds the
-primitives and runs their sign-off, the second runs the tests.
+Two commands do all the set-up on a fresh machine. The first builds dac5 and
+its cells and runs their sign-off, the second runs the tests.
 
     make signoff
     make test
@@ -45,8 +45,8 @@ or from Python, with lengths in metres and currents in amperes:
 
 The regrouped array has other drain ports than cs31, so it gets a name of its
 own. The block regroups the array it is given into its segments (8, 8, 8, 4, 2
-and 1 units) and writes its schematic, symbol and netlist, with the schematic
-and symbol of each of its own cells beside them. `pocsteer prim unitarray
+and 1 units) and writes its layout, schematic, symbol and netlist, with the
+schematic and symbol of each of its own cells beside them. `pocsteer prim unitarray
 --help` and `pocsteer block dac5 --help` list each option with its unit,
 default and range. `pocsteer cells -o build/prims` writes every cell that the prims
 sign-off reads, and `pocsteer cells --block dac5 -o build/dac5` every cell of
@@ -65,9 +65,9 @@ Makefile points it at `build/devices`.
 |---|---|
 | `make prims` | Every cell of the primitives' registry, the default cells and the signed-off variants, in build/prims |
 | `make dac5` | The dac5 block, its own cells and its segment switch pairs, in build/dac5 |
-| `make enclosure` | The guard-ring enclosure check on every ringed cell of `BLOCK` (default prims) |
-| `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims, or dac5) |
-| `make signoff` | The whole sign-off of `BLOCK` (`make signoff BLOCK=dac5` for dac5's cells) |
+| `make enclosure` | The guard-ring enclosure check on every ringed cell of `BLOCK` (default dac5) |
+| `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default dac5, or prims) |
+| `make signoff` | The whole sign-off of `BLOCK` (`make signoff BLOCK=prims` for the primitives) |
 | `make signoff CORNER=mos_ss` | Every bench at one corner into build/look, a design look and not a sign-off |
 | `make test` | The pytest tests |
 | `make bench` | Generation time and peak memory of cs31, sw1 and a 127-unit array |
@@ -87,12 +87,13 @@ The project needs these tools on the PATH, with the kit in `$PDK_ROOT`:
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` |
 
 `signoff run signoff/prims.toml` ends with SIGNOFF PASS, and only a run whose
-last line is SIGNOFF PASS is signed off. `signoff run signoff/dac5.toml` signs
-off dac5's own cells against the rows of the project's own that its
-configuration holds, and measures every row of the dac5 block that the static
-and counter benches feed on the block's schematic. It ends with SIGNOFF OPEN
-while the rows of the dac5 block stay in the pending list for the extracted
-netlist. The rows of the LDO stay there too until it is built.
+last line is SIGNOFF PASS is signed off. `signoff run signoff/dac5.toml` runs
+the kit's DRC deck, LVS and R/C extraction on dac5 and its own cells, signs off
+the cells against the rows of the project's own that its configuration holds,
+and measures every row of the dac5 block that the static and counter benches
+feed on the block's extracted netlist. It ends with SIGNOFF OPEN while rows
+that are not met or not built yet stand in the pending list. The rows of the
+LDO stay there too until it is built.
 
 ## Layout of the repository
 
