@@ -9,6 +9,9 @@ import pytest
 
 from pocsteer import kit
 from pocsteer.checks import enclosure
+from pocsteer.draw import Canvas
+from pocsteer.prims.loads import Loads
+from pocsteer.prims.ring import Ring
 
 CASES = Path(__file__).parent / "cases"
 WIDTH = 0.5
@@ -189,16 +192,23 @@ def test_cell_without_devices_fails(tmp_path):
 # A cell with no transistor rings the bodies under its rppd marker, with the
 # poly heads outside the marker as Magic draws them.
 
-def resistor_cell(tmp_path, ring=True, space=1.0, marker=True):
+def resistor_cell(tmp_path, ring=True, space=1.0, marker=True, activ_gap=False, outside=False):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("top")
     _put(layout, cell, "GatPoly", _box(layout, 0, 0, 2, 0.5) + _box(layout, 0, 4.5, 2, 5))
     if marker:
         _put(layout, cell, "RPPD", _box(layout, 0, 0.5, 2, 4.5))
+    if outside:
+        # A second body, 3 um right of the ring
+        _put(layout, cell, "GatPoly", _box(layout, 7, 0, 9, 0.5) + _box(layout, 7, 4.5, 9, 5))
+        _put(layout, cell, "RPPD", _box(layout, 7, 0.5, 9, 4.5))
     if ring:
         inner = (-space, -space, 2 + space, 5 + space)
-        _put(layout, cell, "Activ", _frame(layout, inner, WIDTH))
+        activ = _frame(layout, inner, WIDTH)
+        if activ_gap:
+            activ -= _box(layout, inner[2] - 0.1, 2.0, inner[2] + WIDTH + 0.1, 2.3)
+        _put(layout, cell, "Activ", activ)
         _put(layout, cell, "Metal1", _frame(layout, inner, WIDTH))
         _put(layout, cell, "pSD", _frame(layout, inner, WIDTH, 0.03))
         _put(layout, cell, "Cont", _box(layout, 0.5, inner[1] - 0.33, 0.66, inner[1] - 0.17))
@@ -230,6 +240,82 @@ def test_resistor_spacing_just_below_design_fails(tmp_path):
 def test_poly_without_rppd_marker_is_no_device(tmp_path):
     result = resistor_cell(tmp_path, marker=False)
     assert result.problems == ["no device Activ or resistor body to ring"]
+
+
+def test_gap_in_resistor_ring_fails(tmp_path):
+    result = resistor_cell(tmp_path, activ_gap=True)
+    assert result.problems == ["no closed ptap ring around the resistor body"]
+
+
+def test_resistor_body_outside_ring_fails(tmp_path):
+    result = resistor_cell(tmp_path, outside=True)
+    assert result.problems == ["no closed ptap ring around the resistor body"]
+
+
+def test_transistors_are_the_devices_of_a_mixed_cell(tmp_path):
+    # A cell with a transistor is checked on its device Activ alone, so a
+    # resistor body outside its ring is not seen.
+    layout = db.Layout()
+    cell = make_cell(layout, "top")
+    _put(layout, cell, "GatPoly", _box(layout, 6, 0, 8, 0.5) + _box(layout, 6, 4.5, 8, 5))
+    _put(layout, cell, "RPPD", _box(layout, 6, 0.5, 8, 4.5))
+    path = tmp_path / "mixed.gds"
+    layout.write(str(path))
+    [result] = enclosure.check(path, ["top"], "ptap", SPACING)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------------------
+# Load cells
+# ---------------------------------------------------------------------------
+# rl50 as the loads generator draws it: rppd bodies and no transistor. Its
+# ring is the generator's, or none, or a ring drawn here by the library's
+# Canvas.ring at a chosen space from the bodies. The check is held to the
+# generator's ring spacing, as `pocsteer cells --rings` prints it.
+
+LOADS_SPACING = Loads().spacing
+
+
+def loads_cell(tmp_path, ring="ptap", body_space=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = Loads(ring=ring).draw(layout)
+    if body_space is not None:
+        bodies = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS["RPPD"]))).bbox().to_dtype(layout.dbu)
+        outer = bodies.enlarged(body_space + Ring.width, body_space + Ring.width)
+        Canvas(layout, cell).ring(outer, Ring.width, "ptap")
+    path = tmp_path / f"{cell.name}.gds"
+    layout.write(str(path))
+    [result] = enclosure.check(path, [cell.name], "ptap", LOADS_SPACING)
+    assert result.cell == "rl50"
+    return result
+
+
+def test_loads_in_their_ptap_ring_pass(tmp_path):
+    # The generator spaces its ring from the cell's drawn shapes, and the
+    # extension block stands 0.2 um past the outer bodies
+    result = loads_cell(tmp_path)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(LOADS_SPACING + 0.2)
+
+
+def test_loads_with_ring_removed_fail(tmp_path):
+    result = loads_cell(tmp_path, ring="none")
+    assert result.problems == ["no closed ptap ring around the resistor body"]
+
+
+def test_loads_ring_at_spacing_passes(tmp_path):
+    result = loads_cell(tmp_path, ring="none", body_space=LOADS_SPACING)
+    assert result.ok, result.problems
+    assert result.min_space_um == pytest.approx(LOADS_SPACING)
+
+
+def test_loads_ring_just_inside_spacing_fails(tmp_path):
+    result = loads_cell(tmp_path, ring="none", body_space=LOADS_SPACING - 0.005)
+    assert result.min_space_um == pytest.approx(LOADS_SPACING - 0.005)
+    assert result.problems == [f"resistor body is {LOADS_SPACING - 0.005:.3f} um from the ptap ring, "
+                               f"below {LOADS_SPACING:.3f} um"]
 
 
 # ---------------------------------------------------------------------------
