@@ -482,11 +482,16 @@ and an ntap ring is tap Activ in NWell outside pSD. The check fails a cell
 when:
 
 * the cell is not in the GDS or holds neither device Activ nor a resistor body,
-* no closed ring of the required kind encloses all device Activ, which covers a
-  missing ring, a ring with a gap and a ring of the wrong kind,
+* no closed ring of the required kind encloses all device Activ (or all
+  resistor bodies), which covers a missing ring, a ring with a gap and a ring
+  of the wrong kind,
 * the ring carries no Cont or its Metal1 is not closed,
-* device Activ is closer to the ring than the design's ring spacing, which
-  must be given. The Activ space rule is left to the sign-off's DRC.
+* device Activ (or a resistor body) is closer to the ring than the design's
+  ring spacing, which must be given. The Activ space rule is left to the
+  sign-off's DRC.
+
+A cell that has a transistor is checked on its device Activ alone, so a
+resistor body in it is not checked.
 
 A missing or unreadable GDS fails the whole run. The command is below. It exits
 with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
@@ -494,7 +499,12 @@ with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
    python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] --spacing UM [--kind ptap|ntap]
 
 ``make enclosure`` runs it on every ringed cell of the prims sign-off with the
-ring kind and spacing that ``pocsteer cells --rings`` prints for the cell.
+ring kind and spacing that ``pocsteer cells --rings`` prints for the cell, and
+``make enclosure BLOCK=dac5`` on every ringed cell of dac5. There the ringed
+loads, dac5_loads, have no transistor, and the check reports a space of
+1.200 um from their resistor bodies to the ring: the ring's 1.0 um spacing
+from the cell's drawn shapes plus the 0.2 um by which the extension block
+stands past the outer bodies.
 
 On the views that the sign-off of section 8 read, this command reports a space
 of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
