@@ -4,7 +4,7 @@
 
 import sys
 
-from pocsteer.measure import counter, retime, static, stress
+from pocsteer.measure import capacitance, counter, retime, static, stress
 from pocsteer.measure.netlist import KINDS
 from pocsteer.measure.waveform import MeasureError
 from pocsteer.usage import Parser, UsageError
@@ -12,7 +12,8 @@ from pocsteer.usage import Parser, UsageError
 
 def main(argv=None):
     parser = Parser(prog="python3 -m pocsteer.measure",
-                     description="Print bench figures as 'name = number' from ngspice wrdata files.")
+                     description="Print figures as 'name = number' from ngspice wrdata files "
+                                 "and extracted netlists.")
     figures = parser.add_subparsers(dest="figure", required=True, parser_class=Parser)
 
     timing = figures.add_parser("retime", help="code_errors, clk_to_gate_ps, skew_ps, crossing_pct")
@@ -30,6 +31,10 @@ def main(argv=None):
     peak.add_argument("netlist", help="the deck that was simulated")
     peak.add_argument("data", help="file of every node, from wrdata NAME all")
 
+    wiring = figures.add_parser("capacitance", help="NET_ff, the capacitance of each net in fF")
+    wiring.add_argument("netlist", help="R/C-extracted netlist, one flat .subckt")
+    wiring.add_argument("nets", nargs="+", metavar="net", help="net name, its pieces NET__* included")
+
     try:
         args = parser.parse_args(argv)
         if args.figure == "retime":
@@ -38,6 +43,8 @@ def main(argv=None):
             lines = static.report(static.measure(args.data))
         elif args.figure == "counter":
             lines = counter.report(counter.measure(args.data))
+        elif args.figure == "capacitance":
+            lines = capacitance.report(capacitance.measure(args.netlist, args.nets))
         else:
             lines = stress.report(args.kind, stress.measure(args.netlist, args.data, args.kind))
     except UsageError as error:
