@@ -13,7 +13,7 @@ POCSTEER = $(PYTHON) -m pocsteer.cli
 # empties the cache as well.
 export POCSTEER_DEVICES ?= $(CURDIR)/build/devices
 
-.PHONY: all install prims dac5 enclosure drc lvs pex signoff look test bench clean
+.PHONY: all install prims dac5 enclosure drc lvs pex signoff look test bench figures clean
 
 all: signoff
 
@@ -73,6 +73,14 @@ test: install
 
 bench: install
 	$(PYTHON) -m pocsteer.benchmark
+
+# ---------------------------------------------------------------------------
+# Datasheet figures
+# ---------------------------------------------------------------------------
+
+# The pictures are committed, so neither CI nor the tests need this target.
+figures: dac5
+	$(PYTHON) doc/figures/dac5_floorplan.py build/dac5/dac5/dac5.gds doc/figures/dac5_floorplan.png
 
 clean:
 	rm -rf build
