@@ -312,3 +312,37 @@ measures again are listed below with the run that covers them.
        three corners in the prims sign-off: 46.167 ohm at mos_ff to
        54.356 ohm at mos_ss (Primitives, section 8.2)
      - 2
+
+5 Review of the layout step
+===========================
+
+Before the layout step, the rewritten floorplan, the CI budget and the
+step's faults were given to one more independent review, which measured the
+built cs31seg and rl50 layouts and worked the budgets by hand (Design review
+of the plan, section 5). Its finding on the array's outline is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Step
+   * - L2
+     - The first CI budget took fewer fingers as a lever. A unit of two
+       24 um fingers turns the 216 um x 65 um array into about
+       120 um x 173 um, so half of the switch row under the 227 um logic
+       has no segment bus beneath it and two common-source wires grow by
+       50 um to 100 um.
+     - minor
+     - The array keeps its signed-off fingering and outline, which the
+       floorplan rests on (2.10), and the budget is closed by the other
+       levers (5.8).
+     - The array instance in dac5's layout has the outline of cs31seg
+       drawn alone, 215.8 um x 64.8 um
+       (test_array_keeps_its_signed_off_outline), and the drawn block
+       passes DRC and LVS (dac5 datasheet, section 1.7)
+     - 4

@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from pocsteer import blocks, cli, prims
+from pocsteer.blocks.dac5_layout import NAME_PROPERTY
 from pocsteer.cells import dac5_bias
 from pocsteer.prims import ParameterError
 
@@ -187,6 +188,22 @@ def test_block_writes_its_layout(written):
     layout = db.Layout()
     layout.read(str(written / "dac5.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["dac5"]
+
+
+def test_array_keeps_its_signed_off_outline(written):
+    # A refingered array would turn the 216 um x 65 um outline on end
+    layout = db.Layout()
+    layout.read(str(written / "dac5.gds"))
+    placed = [instance for instance in layout.top_cell().each_inst()
+              if instance.property(NAME_PROPERTY) == "xarray"]
+    assert len(placed) == 1
+    _, alone = blocks.Dac5().array.layout()
+    assert placed[0].cell.name == alone.name == "cs31seg"
+    assert placed[0].cell.dbbox() == alone.dbbox()
+    box = placed[0].dbbox()
+    outline = (alone.dbbox().width(), alone.dbbox().height())
+    assert (box.width(), box.height()) == pytest.approx(outline, abs=1e-6)
+    assert outline == pytest.approx((215.8, 64.8), abs=0.05)
 
 
 # ---------------------------------------------------------------------------
