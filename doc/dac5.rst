@@ -10,8 +10,8 @@ section III). A retiming bank samples the six segment controls on the rising
 edge of CLK, and each control steers its segment's units through an sg13_lv
 switch pair into OUTP or OUTN. Two sg13_hv output cascodes keep the switch
 drains below the 1.2 V device limit while the outputs swing from VTT across
-50 ohm rppd loads. The block is built from the project's own cells and is
-signed off on its schematic until its layout exists (section 5).
+50 ohm rppd loads. The block is built from the project's own cells, and its
+testbenches run on its schematic (section 5).
 
 1 Block
 =======
@@ -150,6 +150,152 @@ mos_ss  ss   wcs                    1.08 V  3.0 V      125 C
 mos_ff  ff   bcs                    1.32 V  3.6 V      -40 C
 ======  ===  =====================  ======  =========  ===========
 
+1.6 Layout
+----------
+
+The generator of section 2 draws the layout in klayout.db. It places the
+signed-off cells of section 1.3 unchanged and wires them at the top level.
+The picture below was drawn by ``make figures`` from the dac5.gds that
+``make dac5`` wrote at 21ca350, with Activ, GatPoly, Metal1 to Metal5 and
+the outline of each placed cell.
+
+.. figure:: figures/dac5_floorplan.png
+   :width: 100%
+
+   dac5 at 21ca350, drawn by ``make figures``. Metal5 is orange, Metal4
+   teal and Metal3 magenta.
+
+The outline is 369.34 um x 253.26 um, 93,539 um2, the figure dac5.area_um2
+that the sign-off run of section 1.7 printed. The bias cell, 223.45 um high,
+and the feeds over it set the height, and the area above the logic and the
+loads holds only the VDDL and keep-alive feeds.
+
+The array sits at the bottom, mirrored so that its gate port faces the bias
+on the right. Its six segment buses (D0 to D5, Metal4) run along its upper
+edge. The two drain buses run above it on Metal4, 2.0 um wide and 1.0 um
+apart, DRN nearer the array, from the first switch to the keep-alive
+channel (257.6 um and 259.2 um).
+
+The switch row stands above the drain buses on a Metal1 ground line that
+meets the ring of every pair. Each pair sits under its own retiming path,
+with its source line centred between the path's GN and GP pins, so xsw1 is
+on the right and xsw6 on the left. Each of its drain lines drops to its bus
+on a Metal3 stub sized for the segment current. The gate wires are straight
+Metal3 drops, 0.4 um wide, from the logic's gate pins to the pair's gate
+lines. Every GN drop is 6.16 um long and every GP drop 6.96 um, since the
+pair's two gate lines lie at different heights.
+
+Each common-source node is a Metal5 riser from its segment bus to its pair's
+source line, 1.2 um wide for the unary segments and 1.0 um for the binary
+ones, with Via4 onto the segment bus at its lower end and a via stack from
+Metal2 to Metal5 at its upper end. The risers are 12.1 um (CS6) to 21.1 um
+(CS1) long.
+
+The retiming logic lies above the switch row, centred over the array and
+turned so that its gate edge faces down, with the Metal4 VDDL feed between
+the two. The feed rises right of the logic and crosses to the top edge of
+the bias. The two cascodes stand right of the logic in their ptap rings, with
+their ring bottoms on the ground line. xcasp is mirrored so that both drains
+face the middle, and the ringed loads stand above the pair. The outputs rise
+on 2 um Metal3 from the cascode drains to their pins, with a via onto the
+B line of their load on the way, and VTT rises between them from both A
+lines of the loads.
+
+A channel of four 0.6 um risers on a 1.6 um pitch runs right of the
+cascodes, holding VCAS, VBN, KA2 and KA1 from left to right. The bias
+stands right of the channel, placed so that its VBN pin is level with the
+array's gate port, and VBN runs on Metal4 from the bias across the channel to
+that port. VCAS and VBN rise on Metal5 in the channel and cross both
+cascodes on Metal5, with a via onto each cascode's own Metal4 pin. Each
+keep-alive feed leaves the top edge of the bias on Metal3, crosses to the
+channel on Metal5 and comes down it on Metal5 to its drain bus, KA1 to DRP
+and KA2 to DRN.
+
+VSS is a Metal3 bar below the array, from a spine left of the array to the
+corner of the bias's ring. The bar feeds the array's ground straps, and the
+spine rises to the logic and to the ground line under the switch row, which
+runs on through both cascode rings. The loads' ring is joined to the ring of
+the cascode below it.
+
+The pins of the layout are placed as listed below.
+
+===============  =======  =====================================================
+Pin              Layer    Place
+===============  =======  =====================================================
+D4 to D0, CLK    Metal3   Upper edge of the turned logic
+IBIAS, VDDH      Metal3   Top edge of the bias
+VDDL             Metal4   Upper end of the feed right of the logic
+OUTP, VTT, OUTN  Metal3   Upper ends of the output risers, above the loads
+VSS              Metal3   Ground bar, at the foot of the spine
+===============  =======  =====================================================
+
+1.7 Extracted capacitance
+-------------------------
+
+The nodes that settle_ps and glitch_pvs rest on carry the wiring capacitance
+listed below. It was extracted by ``signoff run signoff/dac5.toml --only
+drc,lvs,pex -v -j 2`` at 21ca350 on 22 December 2026, which passed DRC, LVS
+(380 devices and 13 ports) and extraction, and it was read from that run's
+netlist by ``python3 -m pocsteer.measure capacitance`` with the twenty net
+names. Each figure is the sum over all pieces of the net of its capacitance
+to VSS and to every other net. The junction and gate capacitance of the
+devices is in the device models and is not included. Segment k has the
+common-source node CSk and the switch gates GNk and GPk.
+
+=======  ===  =========  =========  =========
+Segment  k    CSk        GNk        GPk
+=======  ===  =========  =========  =========
+S1       1    125.5 fF   29.5 fF    28.4 fF
+S2       2    134.0 fF   29.3 fF    27.3 fF
+S3       3    139.7 fF   29.7 fF    28.4 fF
+B2       4    79.4 fF    21.6 fF    17.1 fF
+B1       5    53.0 fF    21.5 fF    13.4 fF
+B0       6    32.1 fF    25.3 fF    19.3 fF
+=======  ===  =========  =========  =========
+
+The drain buses carry 178.4 fF (DRP) and 182.1 fF (DRN).
+
+The top-level part of DRP was compared with a hand calculation from the
+drawn dimensions, measured in dac5.gds, and the nominal values of the kit's
+Magic extraction rules, which are listed below. Between parallel edges of
+one metal the coupling per um of length is the sidewall value divided by the
+gap plus the offset, in um. Overlap is the value to the metal above or below.
+
+======  ========  ========  ========  ======  ========
+Metal   Area      Fringe    Sidewall  Offset  Overlap
+        aF/um2    aF/um     aF        um      aF/um2
+======  ========  ========  ========  ======  ========
+Metal3  11.994    31.352    37.679    -0.045  67.225
+Metal4  8.948     29.083    49.526    0.004   67.225
+Metal5  7.136     27.527    53.129    0.021   67.225
+======  ========  ========  ========  ======  ========
+
+The parts of DRP outside the placed cells are estimated below.
+
+==============  =================================================  ==========
+Part            Drawn                                              Estimate
+==============  =================================================  ==========
+Metal4 bus      259.17 um x 2.00 um, 257.57 um of it 1.0 um from   32.5 fF
+                DRN (4.6 fF area, 15.2 fF fringe, 12.7 fF to DRN)
+KA1 feed        Metal5, 113.0 um2 with a perimeter of 377.9 um,    21.2 fF
+                177.3 um of it 1.0 um from the KA2 riser, and
+                5.9 um of Metal3
+Metal3 stubs    Six drain stubs and the cascode's source drop,     6.3 fF
+                42.2 um2, 32.4 um of them 0.5 um from the DRN
+                stubs
+Crossings       33.0 um2 over or under the wires of other nets     2.2 fF
+Total                                                              62.2 fF
+==============  =================================================  ==========
+
+The total takes the full fringe on every edge. Without the fringe of the
+edges that face a parallel neighbour at 1 um or less (13.4 fF) it is
+48.8 fF. The cells' own parts of DRP were read by the same measurement from
+the cells' extracted netlists of the same run. They are 68.7 fF on DP of the
+six switch pairs, 37.9 fF on S of the cascode and 16.0 fF on KA1 of the bias
+cell, 122.6 fF in all, which leaves 55.8 fF of the 178.4 fF for the
+top-level wiring. That lies between the two hand figures, and a factor of
+two either way would not. The Metal4 bus itself is a fifth of the net.
+
 2 Generator
 ===========
 
@@ -195,7 +341,8 @@ The block writes dac5.sch, dac5.sym and dac5.spice, and beside them the
 schematic and symbol of each cell it places, so that xschem opens and
 netlists the whole hierarchy from the folder. The netlist holds a .subckt of
 every cell once. No own cell is placed with m, each instance is repeated.
-The layout is not drawn yet, so no GDS is written.
+The layout is written as dac5.gds with every cell that it places
+(section 1.6).
 
 3 Testbenches
 =============
@@ -304,6 +451,9 @@ ifs_ma, iddl_ma   ngspice's meas avg over the same windows of a small
 lv, hv stress     A small netlist with one device of each kind and known
                   waveforms, and a kind missing from the netlist, which fails
                   (tests of the stress measurement)
+Net capacitance   A small netlist of known capacitors, with pieces and both
+                  node orders (test_hand_sums, test_either_order), and the
+                  hand calculation of DRP in section 1.7
 ================  ===========================================================
 
 4 Figures on the schematic
@@ -376,14 +526,14 @@ factor of about 8.6, and the worst INL 0.051 LSB.
 5 Sign-off
 ==========
 
-dac5 has no layout yet, so its configuration names it with an empty layout.
-``signoff run signoff/dac5.toml`` measures each row of the block on the
-schematic as the item ROW/schematic, and each row's item ROW, judged on the
+The testbenches of dac5 run on its schematic. ``signoff run
+signoff/dac5.toml`` measures each row of the block on the schematic as the
+item ROW/schematic, and each row's item ROW, judged on the
 extracted netlist, stays open on its pending row dac5:spec:ROW. The run at
 ee66fda met every ROW/schematic item that the static and counter testbenches
 feed, so no ROW/schematic item is on the pending list. The three power-up
 rows have no testbench yet and stay open, and so does the stretch row sfdr.
-DRC, LVS and extraction do not run on dac5 until it is drawn, and its LEF is
+DRC, LVS and extraction run on the drawn block (section 1.7), and its LEF is
 named in the configuration once it is written.
 
 The same run signed off the block's own cells in DRC, LVS and extraction,
@@ -423,7 +573,7 @@ move them:
 7 Not characterised
 ===================
 
-The following have not been run: the layout and every figure on the
+The following have not been run: every testbench figure on the
 extracted netlist, the power-up testbench and its rows, the sine testbench,
 the crossings of the operating ranges, a Monte Carlo at mos_ss or mos_ff,
 and any full-scale current other than 3.2 mA.
