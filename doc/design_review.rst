@@ -298,71 +298,10 @@ dac5 in steps 3 and 4, the powerup bench in step 5), and no limit was eased.
 
 Before the layout step (step 4), the floorplan, the CI budget and the faults
 of that step were put to one more independent review, which measured the
-built cs31seg and rl50 layouts (Design review of the plan, section 5). Its
-finding L3 is listed below. It is serious, since it would have failed a
-check.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 8 29 20 8
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Step
-   * - L3
-     - Review of the layout step (3.5). dac5's loads stand in a ptap ring,
-       so ``make enclosure BLOCK=dac5`` checks a cell with rppd bodies and
-       no transistor. A check that takes only Activ under GatPoly as devices
-       finds none in it and fails every clean build, so a build with the
-       ring_removed fault planted cannot be told from a clean one.
-     - serious
-     - A cell with no transistor has its resistor bodies checked as its
-       devices: a closed ring of the required kind must enclose them, with
-       no gap, at no less than the ring spacing. Magic draws no GatPoly
-       under the PolyRes marker (128/0) of an rppd body, so a body is the
-       area under that marker. A cell with a transistor is checked on its
-       device Activ alone, as before, and a cell with neither fails.
-     - Enclosure tests on rl50 as the loads generator draws it: in its own
-       ptap ring it passes, without a ring it fails, and with a ring drawn
-       1.000 um and 0.995 um from its bodies against its 1.0 um spacing it
-       passes and fails (test_loads_in_their_ptap_ring_pass,
-       test_loads_with_ring_removed_fail, test_loads_ring_at_spacing_passes,
-       test_loads_ring_just_inside_spacing_fails). ``make enclosure
-       BLOCK=dac5`` lists dac5_loads among the ringed cells and passes it
-       with a space of 1.200 um. The dac5 fault ring_removed, which removes
-       the unit array's ring, stays open on its pending row.
-     - 3
-
-5 Points found sound
-====================
-
-The reviews also worked through points of the plan that they found sound
-(Design review of the plan, section 3). Those that a step of this project
-measures again are listed below with the run that covers them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 45 15
-
-   * - Point
-     - Covered by
-     - Step
-   * - The rppd load stays within 40 ohm to 60 ohm over the corners
-     - Load bench on the extracted rl50 and row load_resistance at all
-       three corners in the prims sign-off: 46.167 ohm at mos_ff to
-       54.356 ohm at mos_ss (Primitives, section 8.2)
-     - 2
-
-5 Review of the layout step
-===========================
-
-Before the layout step, the rewritten floorplan, the CI budget and the
-step's faults were given to one more independent review, which measured the
 built cs31seg and rl50 layouts and worked the budgets by hand (Design review
-of the plan, section 5). Its finding on the array's outline is listed below.
+of the plan, section 5). Its findings on the array's outline (L2) and on the
+enclosure check (L3) are listed below. L3 is serious, since it would have
+failed a check, and L2 is minor.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +328,46 @@ of the plan, section 5). Its finding on the array's outline is listed below.
        (test_array_keeps_its_signed_off_outline), and the drawn block
        passes DRC and LVS (dac5 datasheet, section 1.7)
      - 4
+   * - L3
+     - Review of the layout step (3.5). dac5's loads stand in a ptap ring,
+       so ``make enclosure BLOCK=dac5`` checks a cell with rppd bodies and
+       no transistor. A check that takes only Activ under GatPoly as devices
+       finds none in it and fails every clean build, so a build with the
+       ring_removed fault planted cannot be told from a clean one.
+     - serious
+     - A cell with no transistor has its resistor bodies checked as its
+       devices: a closed ring of the required kind must enclose them, with
+       no gap, at no less than the ring spacing. Magic draws no GatPoly
+       under the PolyRes marker (128/0) of an rppd body, so a body is the
+       area under that marker. A cell with a transistor is checked on its
+       device Activ alone, as before, and a cell with neither fails.
+     - Enclosure tests on rl50 as the loads generator draws it: in its own
+       ptap ring it passes, without a ring it fails, and with a ring drawn
+       1.000 um and 0.995 um from its bodies against its 1.0 um spacing it
+       passes and fails (test_loads_in_their_ptap_ring_pass,
+       test_loads_with_ring_removed_fail, test_loads_ring_at_spacing_passes,
+       test_loads_ring_just_inside_spacing_fails). ``make enclosure
+       BLOCK=dac5`` lists dac5_loads among the ringed cells and passes it
+       with a space of 1.200 um. The dac5 fault ring_removed, which removes
+       the unit array's ring, stays open on its pending row.
+     - 4
+
+5 Points found sound
+====================
+
+The reviews also worked through points of the plan that they found sound
+(Design review of the plan, section 3). Those that a step of this project
+measures again are listed below with the run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Point
+     - Covered by
+     - Step
+   * - The rppd load stays within 40 ohm to 60 ohm over the corners
+     - Load bench on the extracted rl50 and row load_resistance at all
+       three corners in the prims sign-off: 46.167 ohm at mos_ff to
+       54.356 ohm at mos_ss (Primitives, section 8.2)
+     - 2
