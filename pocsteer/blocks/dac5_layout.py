@@ -298,7 +298,9 @@ class Floorplan:
     # -----------------------------------------------------------------------
 
     def _draw_gates(self):
-        # Every gate wire is one straight Metal3 drop of the same length.
+        # Each gate wire is one straight Metal3 drop. The pairs stand on one
+        # line under the logic, so every path's GN drops have one length and
+        # its GP drops another.
         for path, pair in enumerate(self.switches, 1):
             for name in ("GN", "GP"):
                 pin = self.logic.pin(f"{name}{path}", "Metal3")
