@@ -141,3 +141,37 @@ def test_other_arrays_are_drawn(options):
     _, top = drawn(block)
     assert overloaded(block.wires) == []
     assert len(list(top.each_inst())) == len(INSTANCES)
+
+
+# ---------------------------------------------------------------------------
+# Supply feeds
+# ---------------------------------------------------------------------------
+
+RETIME_IDDL_MA = 2.0
+
+
+def test_block_feeds_the_logic_with_its_vddl_budget(dac5):
+    block, _, _ = dac5
+    feed = [wire for wire in block.wires if wire[0] == "VDDL"]
+    assert feed and overloaded(feed) == []
+    assert min(current for _, _, _, current in feed) >= RETIME_IDDL_MA
+
+
+# The logic's VDDL pin stub is a 0.4 um Metal3 wire that the rows engine does
+# not size, since a rail's taps are left out of its current rule, so the
+# whole VDDL current of the retiming logic passes 0.8 mA of Metal3.
+@pytest.mark.xfail(strict=True, reason="pocsteer:miss:logic_vddl_pin the logic's VDDL pin stub is 0.4 um of Metal3, "
+                   "which carries 0.8 mA against the logic's own 2.0 mA VDDL row")
+def test_logic_vddl_pin_carries_its_budget(dac5):
+    _, layout, _ = dac5
+    logic = layout.cell("dac5_logic")
+    pin_layer = layout.find_layer(*kit.LAYERS["Metal3.pin"])
+    text_layer = layout.find_layer(*kit.LAYERS["Metal3.text"])
+    text = next(shape.text for shape in logic.shapes(text_layer).each()
+                if shape.is_text() and shape.text.string == "VDDL")
+    point = db.DPoint(text.x * layout.dbu, text.y * layout.dbu)
+    pin = next(shape.dbbox() for shape in logic.shapes(pin_layer).each() if shape.dbbox().contains(point))
+    stub = next(polygon.bbox().to_dtype(layout.dbu)
+                for polygon in db.Region(logic.shapes(layout.layer(*kit.LAYERS["Metal3"]))).merged().each()
+                if polygon.bbox().to_dtype(layout.dbu).contains(pin.center()))
+    assert min(stub.width(), stub.height()) * kit.CURRENT_MA_PER_UM["Metal3"] >= RETIME_IDDL_MA

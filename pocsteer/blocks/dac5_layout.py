@@ -447,9 +447,13 @@ class Floorplan:
         pin = self.logic.pin("VDDL", "Metal3")
         y1, y2 = self.vddl_y
         x = self.logic.box.right + SPACE
-        self.canvas.box("Metal3", pin.left, y1, pin.right, pin.top)
-        self._via("Via3", pin.left, y1, pin.right, y2)
-        self.canvas.wire("Metal4", pin.left - SPACE / 2, y1, x + width, y2, "VDDL", VDDL_MA)
+        # The landing is wider than the logic's pin, so its vias carry the
+        # whole VDDL budget.
+        landing = max(cuts_width(VDDL_MA / 3, GATE_WIRE), width_for(VDDL_MA, "Metal3", GATE_WIRE))
+        x1, x2 = pin.center().x - landing / 2, pin.center().x + landing / 2
+        self.canvas.wire("Metal3", x1, y1, x2, pin.top, "VDDL", VDDL_MA)
+        self._via("Via3", x1, y1, x2, y2)
+        self.canvas.wire("Metal4", x1 - SPACE / 2, y1, x + width, y2, "VDDL", VDDL_MA)
 
         # Up past the logic and over to the bias's top edge
         top = self.bias.box.top + SPACE
