@@ -36,10 +36,13 @@ Coutn   outn    0      {cload}
 * Clock and counter
 * ---------------------------------------------------------------------------
 * One slow pass of 32 codes, then 64 codes at 2 GS/s and one edge that
-* closes the last hold. The two trains add up to one CLK.
+* closes the last hold. The two trains add up to one CLK. Rslow gives the
+* node between them a conductance, without which the extracted block's
+* transient fell to a 5e-22 s step before 1 ns.
 
 Vslow   clks    0      pulse(0 {vdd} {settle} {edge} {edge} {slow / 2 - edge} {slow} 32)
 Vfast   clk     clks   pulse(0 {vdd} {start} {edge} {edge} {fast / 2 - edge} {fast} 65)
+Rslow   clks    0      1k
 
 aclk    [clk]   [dclk]      bridge_in
 aclkb   dclk    dclkb       inverter

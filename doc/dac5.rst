@@ -10,8 +10,8 @@ section III). A retiming bank samples the six segment controls on the rising
 edge of CLK, and each control steers its segment's units through an sg13_lv
 switch pair into OUTP or OUTN. Two sg13_hv output cascodes keep the switch
 drains below the 1.2 V device limit while the outputs swing from VTT across
-50 ohm rppd loads. The block is built from the project's own cells, and its
-testbenches run on its schematic (section 5).
+50 ohm rppd loads. The block is built from the project's own cells and laid
+out whole, and its testbenches run on its R/C-extracted netlist (section 5).
 
 1 Block
 =======
@@ -523,32 +523,77 @@ lv_stress_v           1.4834       1.4930       V       1.65
 The worst DNL of the 40 samples is 0.058 LSB, below the 0.5 LSB limit by a
 factor of about 8.6, and the worst INL 0.051 LSB.
 
-5 Sign-off
+5 Figures on the extracted netlist
+==================================
+
+5.1 Corners
+-----------
+
+The static figures below were printed by ``signoff run signoff/dac5.toml -j 5``
+at da8237d, on the R/C-extracted netlist of dac5 with KLU at each corner. The
+rows full_scale, dnl_corners and inl_corners were met at every corner.
+
+====================  ==========  ==========  ==========  ======  ============
+Figure                mos_tt      mos_ss      mos_ff      Unit    Limit
+====================  ==========  ==========  ==========  ======  ============
+ifs_ma                3.4053      3.3508      3.4543      mA      2.88 to 3.52
+LSB                   10.867      11.573      10.168      mV
+dnl_max_lsb           0.0032      0.0049      0.0029      LSB
+dnl_min_lsb           -0.0209     -0.0311     -0.0137     LSB
+inl_max_lsb           0.0218      0.0342      0.0149      LSB
+inl_min_lsb           -0.0123     -0.0110     -0.0162     LSB
+dnl_abs_lsb           0.0209      0.0311      0.0137      LSB     0.5
+inl_abs_lsb           0.0218      0.0342      0.0162      LSB     0.5
+lv_stress_v, static   1.3851      1.4205      1.4794      V       1.65
+====================  ==========  ==========  ==========  ======  ============
+
+Against the schematic (section 4.1) the full scale is 1.5 % to 1.8 % higher
+and the LSB about 5 % larger, since the output and VTT wiring adds to the
+loads. The DNL and INL stay below 0.035 LSB. The counter figures follow in
+section 5.3.
+
+5.2 Mismatch
+------------
+
+The static testbench ran over 40 fixed-seed mismatch samples at mos_tt in
+the same run, on the extracted netlist. Every row held in every sample.
+
+====================  ===========  ===========  ======  =============
+Figure                Least        Greatest     Unit    Limit
+====================  ===========  ===========  ======  =============
+ifs_ma                3.3609       3.4357       mA      2.88 to 3.52
+dnl_max_lsb           0.0045       0.0466       LSB     0.5
+dnl_min_lsb           -0.0376      -0.0170      LSB     -0.5
+inl_max_lsb           0.0208       0.0471       LSB     0.5
+inl_min_lsb           -0.0376      -0.0106      LSB     -0.5
+lv_stress_v           1.3614       1.4001       V       1.65
+====================  ===========  ===========  ======  =============
+
+COUNTER_SECTION
+
+6 Sign-off
 ==========
 
-The testbenches of dac5 run on its schematic. ``signoff run
-signoff/dac5.toml`` measures each row of the block on the schematic as the
-item ROW/schematic, and each row's item ROW, judged on the
-extracted netlist, stays open on its pending row dac5:spec:ROW. The run at
-ee66fda met every ROW/schematic item that the static and counter testbenches
-feed, so no ROW/schematic item is on the pending list. The three power-up
-rows have no testbench yet and stay open, and so does the stretch row sfdr.
-DRC, LVS and extraction run on the drawn block (section 1.7), and its LEF is
-named in the configuration once it is written.
+``signoff run signoff/dac5.toml`` runs the kit's DRC deck, LVS and R/C
+extraction on dac5 and on its own cells, and then every testbench on the
+extracted netlists with ``.option klu``. KLU was taken after the static
+testbench on the extracted block gave the same figures with the default
+solver and with KLU at mos_tt, within 0.0002 LSB and 0.1 uA, in 17 min 48 s
+and 3 min 52 s of one core (``signoff sim`` of the static testbench on the layout of 984977e, the first
+drawn block). A row that is not met, or whose
+testbench is not written yet, stays open on its pending row. The three
+power-up rows have no testbench yet and stay open, and so does the stretch
+row sfdr.
 
-The same run signed off the block's own cells in DRC, LVS and extraction,
-with the output cascode (1024 um2) and the ringed loads (405 um2) among them.
+The run at da8237d passed DRC (no violation, without the density rules),
+LVS (380 devices and 13 ports after parallel fingers are merged) and
+extraction (3218 fF and 14,902 resistors of wiring) on dac5, and signed off
+the block's own cells as before.
 
-In that run, six runs at a time on 8 cores, the static testbench took 42 s
-to 78 s a run and the counter testbench 121 s to 129 s. Run alone on one
-core, a static run took about 30 s. Most of its time points fall within 100 ps of the
-clock and data edges, about 85 a code, and each costs about 2.3 ms of device
-evaluation, so neither the hold time nor the step ceiling shortens it.
-
-6 Design notes
+7 Design notes
 ==============
 
-6.1 Static levels and the hold time
+7.1 Static levels and the hold time
 -----------------------------------
 
 The code levels of a transient pass depend slightly on the hold. At mos_tt
@@ -558,7 +603,7 @@ ceilings of 100 ps, 200 ps and 400 ps agreed within 0.0001 LSB. The
 testbench holds each code for 4 ns. These runs were design runs of the
 testbench in a scratch folder, outside the sign-off.
 
-6.2 Margins to watch
+7.2 Margins to watch
 --------------------
 
 Three figures sit close to their limits on the schematic, and wiring will
@@ -570,7 +615,7 @@ move them:
 * the retiming logic's own clock-to-gate figure at mos_ss, 249.6 ps against
   250 ps (dac5 own cells datasheet, section 5.2).
 
-7 Not characterised
+8 Not characterised
 ===================
 
 The following have not been run: every testbench figure on the
