@@ -569,7 +569,42 @@ inl_min_lsb           -0.0376      -0.0106      LSB     -0.5
 lv_stress_v           1.3614       1.4001       V       1.65
 ====================  ===========  ===========  ======  =============
 
-COUNTER_SECTION
+5.3 Counter
+-----------
+
+The counter figures below were printed by ``signoff sim`` of the counter
+testbench at the three corners on the extracted netlist of 2368bed with KLU,
+with the counter testbench of 106ac12. The rows vddl_current, lv_stress and
+hv_stress were met at every corner. settling was missed at mos_ss, and the
+stretch rows latency and glitch were missed at mos_ss and, for glitch, at
+mos_tt as well.
+
+====================  ==========  ==========  ==========  ======  ============
+Figure                mos_tt      mos_ss      mos_ff      Unit    Limit
+====================  ==========  ==========  ==========  ======  ============
+settle_ps             152.4       309.9       143.2       ps      250
+clk_to_out_ps         195.8       296.9       176.2       ps
+clk_to_settle_ps      195.8       309.9       176.1       ps      250, stretch
+glitch_pvs            1.274       1.817       0.587       pV*s    1.0, stretch
+iddl_ma               1.684       1.484       1.875       mA      2.5
+lv_stress_v, counter  1.3847      1.4200      1.4781      V       1.65
+hv_stress_v           3.2972      2.9958      3.5986      V       3.6
+out_above_vtt_mv      -3.821      -4.164      -3.371      mV
+====================  ==========  ==========  ==========  ======  ============
+
+The block is about 100 ps slower from CLK to the output than its schematic
+at mos_ss (section 4.1), about the delay that the retiming logic shows on
+its own extracted netlist (dac5 own cells datasheet, section 5.2). After the
+carry at mos_ss the differential output crosses into the half-LSB band of
+code 16 near 190 ps and then swings through most of that band for about
+300 ps before the next edge, so settle_ps ends late. Its cause has not been
+isolated yet, and the row stays open with this figure. The highest 3.3 V
+device stress is again the OUTP cascode's drain-to-bulk voltage, 1.4 mV
+below VTT at mos_ff.
+
+On the schematic, the counter testbench of 106ac12 printed the figures of
+section 4.1 at mos_tt to the last digit (settle_ps 53.626, clk_to_out_ps
+146.31, glitch_pvs 0.32639, iddl_ma 1.1477).
 
 6 Sign-off
 ==========
@@ -606,8 +641,9 @@ testbench in a scratch folder, outside the sign-off.
 7.2 Margins to watch
 --------------------
 
-Three figures sit close to their limits on the schematic, and wiring will
-move them:
+Three figures sat close to their limits on the schematic. On the extracted
+netlist the first stands 1.4 mV below its limit and the second 172 mV below,
+and the third is the logic's own figure:
 
 * the OUTP cascode's drain-to-bulk voltage at mos_ff, 1.34 mV below the
   3.6 V of hv_stress,
@@ -618,7 +654,7 @@ move them:
 8 Not characterised
 ===================
 
-The following have not been run: every testbench figure on the
-extracted netlist, the power-up testbench and its rows, the sine testbench,
-the crossings of the operating ranges, a Monte Carlo at mos_ss or mos_ff,
-and any full-scale current other than 3.2 mA.
+The following have not been run: the power-up testbench and its rows, the
+sine testbench, the crossings of the operating ranges, a Monte Carlo at
+mos_ss or mos_ff, DRC and LVS of any array or full-scale current other than
+the default, and the counter testbench over mismatch.
