@@ -37,12 +37,14 @@ prims dac5:
 	$(POCSTEER) cells --block $@ -o build/$@
 
 # Every ringed cell goes through the enclosure check, with its own ring kind
-# and spacing, because extraction does not see a missing ring.
+# and spacing, because extraction does not see a missing ring. A cell drawn
+# only inside a block, such as dac5's array, is read from the block's GDS.
 enclosure: $(BLOCK)
 	$(POCSTEER) cells --block $(BLOCK) --rings > $(OUT)/rings.txt
 	test -s $(OUT)/rings.txt
-	while read cell kind spacing; do \
-	  $(PYTHON) -m pocsteer.checks.enclosure $(OUT)/$$cell/$$cell.gds $$cell --kind $$kind --spacing $$spacing || exit 1; \
+	while read cell kind spacing host; do \
+	  gds=$(OUT)/$${host:-$$cell}/$${host:-$$cell}.gds; \
+	  $(PYTHON) -m pocsteer.checks.enclosure $$gds $$cell --kind $$kind --spacing $$spacing || exit 1; \
 	done < $(OUT)/rings.txt
 
 # ---------------------------------------------------------------------------

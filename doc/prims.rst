@@ -493,8 +493,10 @@ with 0 when all cells pass, 1 on a failure and 2 on bad arguments. ::
 
    python3 -m pocsteer.checks.enclosure GDS CELL [CELL ...] --spacing UM [--kind ptap|ntap]
 
-``make enclosure`` runs it on every ringed cell of the prims sign-off with the
-ring kind and spacing that ``pocsteer cells --rings`` prints for the cell.
+``make enclosure BLOCK=prims`` runs it on every ringed cell of the prims
+sign-off with the ring kind and spacing that ``pocsteer cells --rings`` prints
+for the cell. A cell that is drawn only inside a block, such as dac5's array,
+is listed with that block's name and read from the block's GDS.
 
 On the views that the sign-off of section 8 read, this command reports a space
 of 1.500 um for cs31, 0.600 um for sw1 and 2.500 um for ring.
@@ -519,7 +521,8 @@ Command                      Options
 ``pocsteer cells``           --block (prims by default, or dac5) with -o to
                              write every cell of that sign-off, or --rings to
                              list each ringed cell with its ring kind and
-                             spacing
+                             spacing, and the block that holds it if it has
+                             no GDS of its own
 ===========================  ====================================================
 
 Lengths take a suffix (2u, 0.13u) or a plain number in um, ``--groups``

@@ -145,7 +145,8 @@ def build_parser():
                        help="the sign-off whose cells are written (default prims)")
     cells.add_argument("-o", "--output", metavar="FOLDER", help="folder that gets one folder of views a cell")
     cells.add_argument("--rings", action="store_true",
-                       help="print the name, ring kind and ring spacing in um of every ringed cell")
+                       help="print the name, ring kind and ring spacing in um of every ringed cell, and the block "
+                            "whose GDS holds a cell that has none of its own")
     return parser
 
 
@@ -186,11 +187,25 @@ def block_cells(block):
     return {"prims": prims.cells, "dac5": cells.dac5}[block]()
 
 
+def ringed(block):
+    """Name, cell and host of every ringed cell, the host being the cell whose GDS holds it."""
+    own = block_cells(block)
+    for name, cell in own.items():
+        if cell.ring_kind:
+            yield name, cell, name
+
+    # Parts drawn only inside a block, such as dac5's array
+    for host, cell in own.items():
+        for name, part in getattr(cell, "parts", {}).items():
+            if part.ring_kind and name not in own:
+                yield name, part, host
+
+
 def run_cells(args):
     if args.rings:
-        for name, cell in block_cells(args.block).items():
-            if cell.ring_kind:
-                print(f"{name} {cell.ring_kind} {show(float(cell.spacing))}")
+        for name, cell, host in ringed(args.block):
+            inside = f" {host}" if host != name else ""
+            print(f"{name} {cell.ring_kind} {show(float(cell.spacing))}{inside}")
         return 0
     if args.output is None:
         raise UsageError("the following arguments are required: -o/--output, or give --rings")

@@ -31,9 +31,14 @@ def test_unknown_block_is_refused(tmp_path, capsys):
 
 def test_rings_of_the_dac5_cells(capsys):
     assert cli.main(["cells", "--block", "dac5", "--rings"]) == 0
-    listed = [line.split()[0] for line in capsys.readouterr().out.splitlines()]
-    assert listed == [name for name, cell in dac5_cells.dac5().items() if cell.ring_kind]
-    assert "dac5_bias" in listed
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    own = [name for name, cell in dac5_cells.dac5().items() if cell.ring_kind]
+    assert [line[0] for line in lines[:-1]] == own
+    assert all(len(line) == 3 for line in lines[:-1])
+    assert "dac5_bias" in own
+
+    # The array has no GDS of its own, so it is read from the block's.
+    assert lines[-1] == ["cs31seg", "ptap", "1", "dac5"]
 
 
 # ---------------------------------------------------------------------------

@@ -65,7 +65,7 @@ Makefile points it at `build/devices`.
 |---|---|
 | `make prims` | Every cell of the primitives' registry, the default cells and the signed-off variants, in build/prims |
 | `make dac5` | The dac5 block, its own cells and its segment switch pairs, in build/dac5 |
-| `make enclosure` | The guard-ring enclosure check on every ringed cell of `BLOCK` (default prims) |
+| `make enclosure` | The guard-ring enclosure check on every ringed cell of `BLOCK`, a block's array read from the block's GDS |
 | `make drc`, `make lvs`, `make pex` | One sign-off check of `BLOCK` (default prims, or dac5) |
 | `make signoff` | The whole sign-off of `BLOCK` (`make signoff BLOCK=dac5` for dac5's cells) |
 | `make signoff CORNER=mos_ss` | Every bench at one corner into build/look, a design look and not a sign-off |
