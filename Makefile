@@ -55,15 +55,20 @@ drc lvs pex: install $(BLOCK)
 	signoff run signoff/$(BLOCK).toml --only $@
 
 # With CORNER set, every bench runs at that corner into build/look as a
-# design look, so the sign-off report in build/signoff stays in place.
+# design look, so the sign-off report in build/signoff stays in place. The
+# look runs no mismatch samples, and runs every bench before it names the
+# ones that failed or missed a row.
 signoff: install $(BLOCK)
 ifeq ($(CORNER),)
 	signoff run signoff/$(BLOCK).toml
 else
 	mkdir -p build/look
+	failed=""; \
 	for bench in $$($(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/$(BLOCK).toml', 'rb')).get('bench', [])))"); do \
-	  signoff sim signoff/$(BLOCK).toml $$bench --corner $(CORNER) --out build/look/$$bench-$(CORNER) || exit 1; \
-	done
+	  signoff sim signoff/$(BLOCK).toml $$bench --corner $(CORNER) --samples 0 --out build/look/$$bench-$(CORNER) \
+	    || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "look: failed or missed a row:$$failed" >&2; exit 1; fi
 endif
 
 # ---------------------------------------------------------------------------
