@@ -652,7 +652,7 @@ and the third is the logic's own figure:
   250 ps (dac5 own cells datasheet, section 5.2).
 
 Mismatch at mos_ss is outside the sign-off, which draws its 40 samples at
-mos_tt. A design look at 2368bed that ran the bias testbench's 40 samples at
+mos_tt. A design look at 7e02f6f that ran the bias testbench's 40 samples at
 mos_ss (``signoff sim signoff/dac5.toml bias --corner mos_ss``) gave an array
 unit error from -2.59 % to 0.05 %, with 3 samples below the -2 % of the bias
 cell's own row, and idle switch drains up to 1.376 V against 1.50 V.
