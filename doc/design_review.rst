@@ -349,7 +349,9 @@ failed a check, and L2 is minor.
        test_loads_ring_just_inside_spacing_fails). ``make enclosure
        BLOCK=dac5`` lists dac5_loads among the ringed cells and passes it
        with a space of 1.200 um. The dac5 fault ring_removed, which removes
-       the unit array's ring, stays open on its pending row.
+       the unit array's ring, is caught on dac5's own array, which the
+       check reads from the block's GDS (``signoff run signoff/dac5.toml
+       --only faults`` at ecd5842).
      - 4
 
 5 Points found sound
