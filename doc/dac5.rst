@@ -620,6 +620,20 @@ testbench is not written yet, stays open on its pending row. The three
 power-up rows have no testbench yet and stay open, and so does the stretch
 row sfdr.
 
+Five planted faults, each a patch that the sign-off applies to a copy,
+were caught by ``signoff run signoff/dac5.toml --only faults`` at ecd5842,
+as listed below.
+
+================  ==========================================================
+Fault             Caught by
+================  ==========================================================
+msb_seven_units   dnl_corners, 1.0037 LSB to 1.0087 LSB over the corners
+outputs_shorted   LVS, the ports OUTP and OUTN are shorted
+cascode_via_open  LVS, VCAS splits into two nets in the layout
+ring_spacing_cut  DRC, pSD.b at 16 places along the array's ring
+ring_removed      the enclosure check, no closed ptap ring around cs31seg
+================  ==========================================================
+
 The run at da8237d passed DRC (no violation, without the density rules),
 LVS (380 devices and 13 ports after parallel fingers are merged) and
 extraction (3218 fF and 14,902 resistors of wiring) on dac5, and signed off
