@@ -529,22 +529,23 @@ factor of about 8.6, and the worst INL 0.051 LSB.
 5.1 Corners
 -----------
 
-The static figures below were printed by ``signoff run signoff/dac5.toml -j 5``
-at da8237d, on the R/C-extracted netlist of dac5 with KLU at each corner. The
-rows full_scale, dnl_corners and inl_corners were met at every corner.
+The static figures below were printed by ``.ci/run`` at 008c5a0 on a clean
+clone with six cores, whose ``signoff run signoff/dac5.toml`` ran on the
+R/C-extracted netlist of dac5 with KLU at each corner. The rows full_scale,
+dnl_corners and inl_corners were met at every corner.
 
 ====================  ==========  ==========  ==========  ======  ============
 Figure                mos_tt      mos_ss      mos_ff      Unit    Limit
 ====================  ==========  ==========  ==========  ======  ============
-ifs_ma                3.4053      3.3508      3.4543      mA      2.88 to 3.52
-LSB                   10.867      11.573      10.168      mV
-dnl_max_lsb           0.0032      0.0049      0.0029      LSB
-dnl_min_lsb           -0.0209     -0.0311     -0.0137     LSB
-inl_max_lsb           0.0218      0.0342      0.0149      LSB
-inl_min_lsb           -0.0123     -0.0110     -0.0162     LSB
-dnl_abs_lsb           0.0209      0.0311      0.0137      LSB     0.5
-inl_abs_lsb           0.0218      0.0342      0.0162      LSB     0.5
-lv_stress_v, static   1.3851      1.4205      1.4794      V       1.65
+ifs_ma                3.4050      3.3505      3.4540      mA      2.88 to 3.52
+LSB                   10.866      11.572      10.167      mV
+dnl_max_lsb           0.0031      0.0047      0.0028      LSB
+dnl_min_lsb           -0.0212     -0.0316     -0.0135     LSB
+inl_max_lsb           0.0222      0.0347      0.0145      LSB
+inl_min_lsb           -0.0119     -0.0106     -0.0153     LSB
+dnl_abs_lsb           0.0212      0.0316      0.0135      LSB     0.5
+inl_abs_lsb           0.0222      0.0347      0.0153      LSB     0.5
+lv_stress_v, static   1.3847      1.4200      1.4781      V       1.65
 ====================  ==========  ==========  ==========  ======  ============
 
 Against the schematic (section 4.1) the full scale is 1.5 % to 1.8 % higher
@@ -561,44 +562,43 @@ the same run, on the extracted netlist. Every row held in every sample.
 ====================  ===========  ===========  ======  =============
 Figure                Least        Greatest     Unit    Limit
 ====================  ===========  ===========  ======  =============
-ifs_ma                3.3609       3.4357       mA      2.88 to 3.52
-dnl_max_lsb           0.0045       0.0466       LSB     0.5
-dnl_min_lsb           -0.0376      -0.0170      LSB     -0.5
-inl_max_lsb           0.0208       0.0471       LSB     0.5
-inl_min_lsb           -0.0376      -0.0106      LSB     -0.5
-lv_stress_v           1.3614       1.4001       V       1.65
+ifs_ma                3.3604       3.4353       mA      2.88 to 3.52
+dnl_max_lsb           0.0044       0.0468       LSB     0.5
+dnl_min_lsb           -0.0375      -0.0177      LSB     -0.5
+inl_max_lsb           0.0211       0.0479       LSB     0.5
+inl_min_lsb           -0.0367      -0.0100      LSB     -0.5
+lv_stress_v           1.3605       1.3997       V       1.65
 ====================  ===========  ===========  ======  =============
 
 5.3 Counter
 -----------
 
-The counter figures below were printed by ``signoff sim`` of the counter
-testbench at the three corners on the extracted netlist of 2368bed with KLU,
-with the counter testbench of 106ac12. The rows vddl_current, lv_stress and
-hv_stress were met at every corner. settling was missed at mos_ss, and the
-stretch rows latency and glitch were missed at mos_ss and, for glitch, at
-mos_tt as well.
+The counter figures below were printed in the same run. The rows
+vddl_current, lv_stress and hv_stress were met at every corner. settling was
+missed at mos_ss, and the stretch rows latency and glitch were missed at
+mos_ss and, for glitch, at mos_tt as well.
 
 ====================  ==========  ==========  ==========  ======  ============
 Figure                mos_tt      mos_ss      mos_ff      Unit    Limit
 ====================  ==========  ==========  ==========  ======  ============
-settle_ps             152.4       309.9       143.2       ps      250
-clk_to_out_ps         195.8       296.9       176.2       ps
-clk_to_settle_ps      195.8       309.9       176.1       ps      250, stretch
-glitch_pvs            1.274       1.817       0.587       pV*s    1.0, stretch
-iddl_ma               1.684       1.484       1.875       mA      2.5
+settle_ps             151.3       472.2       143.2       ps      250
+clk_to_out_ps         196.6       310.5       178.2       ps
+clk_to_settle_ps      196.6       486.2       178.1       ps      250, stretch
+glitch_pvs            1.272       1.813       0.588       pV*s    1.0, stretch
+iddl_ma               1.684       1.485       1.876       mA      2.5
 lv_stress_v, counter  1.3847      1.4200      1.4781      V       1.65
 hv_stress_v           3.2972      2.9958      3.5986      V       3.6
-out_above_vtt_mv      -3.821      -4.164      -3.371      mV
 ====================  ==========  ==========  ==========  ======  ============
 
-The block is about 100 ps slower from CLK to the output than its schematic
+The block is about 110 ps slower from CLK to the output than its schematic
 at mos_ss (section 4.1), about the delay that the retiming logic shows on
-its own extracted netlist (dac5 own cells datasheet, section 5.2). After the
-carry at mos_ss the differential output crosses into the half-LSB band of
-code 16 near 190 ps and then swings through most of that band for about
-300 ps before the next edge, so settle_ps ends late. Its cause has not been
-isolated yet, and the row stays open with this figure. The highest 3.3 V
+its own extracted netlist (dac5 own cells datasheet, section 5.2). In the
+fast pass at mos_ss OUTP and OUTN move together by about 35 mV within one
+code, and after the carry the differential output reaches the half-LSB band
+of code 16 and then swings through most of it until the next edge. Where it
+last leaves the band moves settle_ps a long way: a ``signoff sim`` of the
+same testbench on the layout of 2368bed printed 309.9 ps at mos_ss. The
+cause has not been isolated, and the row stays open. The highest 3.3 V
 device stress is again the OUTP cascode's drain-to-bulk voltage, 1.4 mV
 below VTT at mos_ff.
 
@@ -634,10 +634,10 @@ ring_spacing_cut  DRC, pSD.b at 16 places along the array's ring
 ring_removed      the enclosure check, no closed ptap ring around cs31seg
 ================  ==========================================================
 
-The run at da8237d passed DRC (no violation, without the density rules),
+The run of section 5.1 passed DRC (no violation, without the density rules),
 LVS (380 devices and 13 ports after parallel fingers are merged) and
-extraction (3218 fF and 14,902 resistors of wiring) on dac5, and signed off
-the block's own cells as before.
+extraction on dac5, caught the five faults, and signed off the block's own
+cells as before.
 
 7 Design notes
 ==============
