@@ -596,9 +596,12 @@ its own extracted netlist (dac5 own cells datasheet, section 5.2). In the
 fast pass at mos_ss OUTP and OUTN move together by about 35 mV within one
 code, and after the carry the differential output reaches the half-LSB band
 of code 16 and then swings through most of it until the next edge. Where it
-last leaves the band moves settle_ps a long way: a ``signoff sim`` of the
-same testbench on the layout of 2368bed printed 309.9 ps at mos_ss. The
-cause has not been isolated, and the row stays open. The highest 3.3 V
+last leaves the band moves settle_ps a long way, and runs of the same block
+do not agree: a second ``.ci/run`` at 008c5a0, pinned to two cores, printed
+294.8 ps at mos_ss, one at 0c1254b printed 484.5 ps, and a ``signoff sim`` of
+the testbench on the layout of 2368bed printed 309.9 ps. The cause of the
+swing, and of the spread between runs, has not been isolated, and the row
+stays open. The highest 3.3 V
 device stress is again the OUTP cascode's drain-to-bulk voltage, 1.4 mV
 below VTT at mos_ff.
 
