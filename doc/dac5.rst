@@ -8,10 +8,11 @@ segments of four, two and one units, as in the published SiGe design (A 10GS/s
 5-bit Ultra-Low Power DAC for Spectral Encoded Ultra-Wideband Transmitters,
 section III). A retiming bank samples the six segment controls on the rising
 edge of CLK, and each control steers its segment's units through an sg13_lv
-switch pair into OUTP or OUTN. Two sg13_hv output cascodes keep the switch
-drains below the 1.2 V device limit while the outputs swing from VTT across
-50 ohm rppd loads. The block is built from the project's own cells and laid
-out whole, and its testbenches run on its R/C-extracted netlist (section 5).
+switch pair into OUTP or OUTN. At the sign-off corners, two sg13_hv output
+cascodes keep the switch drains below the 1.2 V device limit while the
+outputs swing from VTT across 50 ohm rppd loads. The block is built from
+the project's own cells and laid out whole, and its testbenches run on its
+R/C-extracted netlist (section 5).
 
 1 Block
 =======
@@ -52,7 +53,9 @@ D3     in         VDDL    Code
 D2     in         VDDL    Code
 D1     in         VDDL    Code
 D0     in         VDDL    Code, LSB
-CLK    in         VDDL    Sample clock, rising edge
+CLK    in         VDDL    Sample clock, rising edge. Drives gates only, about
+                          0.29 pF, charged from the CLK driver and not from
+                          VDDL
 IBIAS  in         VDDH    100 uA into the pin
 OUTP   out        VTT     Output, rises with the code
 OUTN   out        VTT     Output, falls with the code
@@ -61,6 +64,15 @@ VDDH   inout      3.3 V   Bias network
 VDDL   inout      1.2 V   Decoder, flip-flops and drivers
 VSS    inout              Ground and substrate
 =====  =========  ======  =====================================================
+
+The CLK load was measured by the clk_cap study on the extracted retiming
+logic (dac5 own cells datasheet, section 5.2).
+
+The figures at 2 GS/s hold with CLK and D4 to D0 driven as in the
+testbenches, from stiff sources with 30 ps edges and with the code changing
+at the falling CLK edge. At mos_ss the block misses codes at 2 GS/s when CLK
+comes from an sg13g2_buf_16 and each data bit from an sg13g2_buf_4. Setup
+and hold times have not been characterised.
 
 1.3 Cells
 ---------
@@ -139,8 +151,9 @@ IBIAS                 100 uA
 Sample rate                    2 GS/s
 ===========  =======  =======  =======
 
-The sign-off corners take the extremes in the directions that hurt speed and
-headroom, as listed below.
+The sign-off corners are listed below. mos_ss takes the slow models with
+the low supplies and the highest temperature, and mos_ff the fast models
+with the high supplies and the lowest temperature.
 
 ======  ===  =====================  ======  =========  ===========
 Corner  MOS  Resistors, capacitors  VDDL    VDDH, VTT  Temperature
@@ -149,6 +162,9 @@ mos_tt  tt   typ                    1.2 V   3.3 V      27 C
 mos_ss  ss   wcs                    1.08 V  3.0 V      125 C
 mos_ff  ff   bcs                    1.32 V  3.6 V      -40 C
 ======  ===  =====================  ======  =========  ===========
+
+The retiming logic is slower at ss, 1.08 V and -40 C than at mos_ss, and
+there the major carry does not settle before the next sampling edge.
 
 1.6 Layout
 ----------
@@ -678,6 +694,13 @@ cell's own row, and idle switch drains up to 1.376 V against 1.50 V.
 ===================
 
 The following have not been run: the power-up testbench and its rows, the
-sine testbench, the crossings of the operating ranges, a Monte Carlo at
-mos_ss or mos_ff, DRC and LVS of any array or full-scale current other than
-the default, and the counter testbench over mismatch.
+sine testbench, the crossing study over the operating ranges, a Monte Carlo
+at mos_ss or mos_ff, DRC and LVS of any array or full-scale current other
+than the default, and the counter testbench over mismatch.
+
+Two crossings inside the operating ranges were run on the extracted block
+with the counter testbench's stimulus, outside the sign-off, and both fail.
+At ss and wcs, 1.08 V, -40 C with VDDH and VTT at 3.0 V the major carry
+does not settle before the next sampling edge (section 1.5). At ff and bcs,
+1.32 V, 125 C with VDDH and VTT at 3.6 V the switch drains exceed the 1.65 V
+of lv_stress while the counter runs.
