@@ -700,7 +700,7 @@ than the default, and the counter testbench over mismatch.
 
 Two crossings inside the operating ranges were run on the extracted block
 with the counter testbench's stimulus, outside the sign-off, and both fail.
-At ss and wcs, 1.08 V, -40 C with VDDH and VTT at 3.0 V the major carry
-does not settle before the next sampling edge (section 1.5). At ff and bcs,
-1.32 V, 125 C with VDDH and VTT at 3.6 V the switch drains exceed the 1.65 V
-of lv_stress while the counter runs.
+The first is the slow and cold case of section 1.5 (ss and wcs, 1.08 V,
+-40 C, with VDDH and VTT at 3.0 V). At ff and bcs, 1.32 V, 125 C with VDDH
+and VTT at 3.6 V the switch drains exceed the 1.65 V of lv_stress while the
+counter runs.
